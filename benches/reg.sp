@@ -1,0 +1,70 @@
+* ----------------------------------------------------------------------------
+* reg.sp   rail regulation, ripple and efficiency under a bench load
+* ----------------------------------------------------------------------------
+.include ../spice/therapyboost.spice
+.include macro_preset.inc
+
+.param iload   = 1e-4
+.param en_at   = 0.3u
+.param t_stop  = {iload > 5e-5 ? 16u : 40u}
+
+* ============================================================================
+* Supply and inputs
+* ============================================================================
+vvdd     vdd       0         {vdd}
+vclk     clk_src   0         pulse(0 {vdd} 0 1n 1n 49n 100n)
+rclk     clk_src   clk       1k
+ven      en_src    0         pwl(0 0 {en_at} 0 {en_at+1n} {vdd})
+ren      en_src    en        1k
+vstim    stim_src  0         0
+rstim    stim_src  stim      1k
+vtest    test_src  0         0
+rtest    test_src  test      1k
+vvref    vref_src  0         1.2
+rvref    vref_src  vref      10k
+iistim   0         istim     10u
+rshunt   istim     0         100meg
+
+* ============================================================================
+* Bench load
+* ============================================================================
+* An electronic load: iload down to its 0.5 V compliance knee, then zero.
+bload    vhv       0         i = {iload} * tanh(max(v(vhv), 0) / 0.15)
+
+* ============================================================================
+* Macro and output loads
+* ============================================================================
+xdut     vdd 0 en clk vref istim stim test vhv elec ready sout pass done therapyboost
+cready   ready     0         5f
+csout    sout      0         5f
+cpass    pass      0         5f
+cdone    done      0         5f
+
+.tran 1n {t_stop}
+
+.control
+save v(vhv) v(ready) v(xdut.cmp) i(vvdd) i(bload)
+run
+
+* Regulation window: from the first trip after ready to the last trip
+meas tran t_ready  when v(ready)=0.9     rise=1
+meas tran t_first  when v(xdut.cmp)=0.9  rise=2
+meas tran t_last   when v(xdut.cmp)=0.9  rise=last
+meas tran rail_min_v  min  v(vhv)     from=$&t_ready to=$&t_last
+meas tran rail_max_v  max  v(vhv)     from=$&t_ready to=$&t_last
+meas tran supply_a    avg  i(vvdd)    from=$&t_first to=$&t_last
+meas tran load_a      avg  i(bload)   from=$&t_first to=$&t_last
+let power_out = v(vhv) * i(bload)
+meas tran power_w     avg  power_out  from=$&t_first to=$&t_last
+
+let ripple_mv      = (rail_max_v - rail_min_v) * 1e3
+let supply_ma      = -supply_a * 1e3
+let load_ua        = load_a * 1e6
+let efficiency_pct = 100 * power_w / (-supply_a * v(vdd)[0])
+let window_us      = (t_last - t_first) * 1e6
+* A window with fewer than two trips prints nothing, so the rows fail
+if t_last > t_first
+  print rail_min_v rail_max_v ripple_mv supply_ma efficiency_pct load_ua window_us
+end
+.endc
+.end

@@ -1,0 +1,57 @@
+* ----------------------------------------------------------------------------
+* startup.sp   rail start-up from enable at 100 uA, test mode high
+* ----------------------------------------------------------------------------
+.include ../spice/therapyboost.spice
+
+.param iload   = 1e-4
+.param en_at   = 0.3u
+
+* ============================================================================
+* Supply and inputs
+* ============================================================================
+vvdd     vdd       0         {vdd}
+vclk     clk_src   0         pulse(0 {vdd} 0 1n 1n 49n 100n)
+rclk     clk_src   clk       1k
+ven      en_src    0         pwl(0 0 {en_at} 0 {en_at+1n} {vdd})
+ren      en_src    en        1k
+vstim    stim_src  0         0
+rstim    stim_src  stim      1k
+vtest    test_src  0         {vdd}
+rtest    test_src  test      1k
+vvref    vref_src  0         1.2
+rvref    vref_src  vref      10k
+iistim   0         istim     10u
+rshunt   istim     0         100meg
+
+* ============================================================================
+* Bench load
+* ============================================================================
+* An electronic load: iload down to its 0.5 V compliance knee, then zero.
+bload    vhv       0         i = {iload} * tanh(max(v(vhv), 0) / 0.15)
+
+* ============================================================================
+* Macro and output loads
+* ============================================================================
+xdut     vdd 0 en clk vref istim stim test vhv elec ready sout pass done therapyboost
+cready   ready     0         5f
+csout    sout      0         5f
+cpass    pass      0         5f
+cdone    done      0         5f
+
+.tran 1n 30u
+
+.control
+save v(vhv) v(en) v(ready) v(pass) v(done) v(sout) i(bload)
+run
+
+meas tran t_en    when v(en)=0.9    rise=1
+meas tran t_5v7   when v(vhv)=5.7   rise=1
+meas tran t_ready when v(ready)=0.9 rise=1
+meas tran rest_v  find v(vhv) at=$&t_en
+let t_5v7_us  = (t_5v7 - t_en) * 1e6
+let ready_us  = (t_ready - t_en) * 1e6
+let pass      = v(pass)[length(v(pass)) - 1] > 0.9
+let done      = v(done)[length(v(done)) - 1] > 0.9
+print t_5v7_us ready_us rest_v pass done
+.endc
+.end
