@@ -6,7 +6,7 @@
 
 .param iload   = 1e-4
 .param en_at   = 0.3u
-.param t_stop  = {iload > 5e-5 ? 16u : 40u}
+.param t_stop  = {iload > 5e-5 ? 16u : 80u}
 
 * ============================================================================
 * Supply and inputs
@@ -29,7 +29,8 @@ rshunt   istim     0         100meg
 * Bench load
 * ============================================================================
 * An electronic load: iload down to its 0.5 V compliance knee, then zero.
-bload    vhv       0         i = {iload} * tanh(max(v(vhv), 0) / 0.15)
+vload    vhv       load      0
+bload    load      0         i = {iload} * tanh(max(v(load), 0) / 0.15)
 
 * ============================================================================
 * Macro and output loads
@@ -43,7 +44,10 @@ cdone    done      0         5f
 .tran 1n {t_stop}
 
 .control
-save v(vhv) v(ready) v(xdut.cmp) i(vvdd) i(bload)
+save v(vdd) v(vhv) v(ready) v(xdut.cmp) i(vvdd) i(vload)
+save v(xdut.xcore.ph) v(xdut.xcore.phb) v(xdut.mid) v(xdut.fb) v(xdut.xdiv.tap1)
+save v(xdut.xcore.xstage1.fly_a) v(xdut.xcore.xstage1.fly_b) v(xdut.xcore.xstage2.fly_a) v(xdut.xcore.xstage2.fly_b)
+save v(xdut.xcore.xstage3.fly_a) v(xdut.xcore.xstage3.fly_b) v(xdut.xcore.xstage4.fly_a) v(xdut.xcore.xstage4.fly_b)
 run
 
 * Regulation window: from the first trip after ready to the last trip
@@ -53,8 +57,8 @@ meas tran t_last   when v(xdut.cmp)=0.9  rise=last
 meas tran rail_min_v  min  v(vhv)     from=$&t_ready to=$&t_last
 meas tran rail_max_v  max  v(vhv)     from=$&t_ready to=$&t_last
 meas tran supply_a    avg  i(vvdd)    from=$&t_first to=$&t_last
-meas tran load_a      avg  i(bload)   from=$&t_first to=$&t_last
-let power_out = v(vhv) * i(bload)
+meas tran load_a      avg  i(vload)   from=$&t_first to=$&t_last
+let power_out = v(vhv) * i(vload)
 meas tran power_w     avg  power_out  from=$&t_first to=$&t_last
 
 let ripple_mv      = (rail_max_v - rail_min_v) * 1e3
@@ -66,5 +70,25 @@ let window_us      = (t_last - t_first) * 1e6
 if t_last > t_first
   print rail_min_v rail_max_v ripple_mv supply_ma efficiency_pct load_ua window_us
 end
+
+* Largest voltage across every MIM group
+let mim_pair = vector(2)
+let mim_pair[0] = vecmax(abs(v(xdut.xcore.xstage1.fly_a) - v(xdut.xcore.ph)))
+let mim_pair[1] = vecmax(abs(v(xdut.xcore.xstage1.fly_b) - v(xdut.xcore.phb)))
+let mim_stage1_v = vecmax(mim_pair)
+let mim_pair[0] = vecmax(abs(v(xdut.xcore.xstage2.fly_a) - v(xdut.xcore.ph)))
+let mim_pair[1] = vecmax(abs(v(xdut.xcore.xstage2.fly_b) - v(xdut.xcore.phb)))
+let mim_stage2_v = vecmax(mim_pair)
+let mim_pair[0] = vecmax(abs(v(xdut.xcore.xstage3.fly_a) - v(xdut.xcore.ph)))
+let mim_pair[1] = vecmax(abs(v(xdut.xcore.xstage3.fly_b) - v(xdut.xcore.phb)))
+let mim_stage3_v = vecmax(mim_pair)
+let mim_pair[0] = vecmax(abs(v(xdut.xcore.xstage4.fly_a) - v(xdut.xcore.ph)))
+let mim_pair[1] = vecmax(abs(v(xdut.xcore.xstage4.fly_b) - v(xdut.xcore.phb)))
+let mim_stage4_v = vecmax(mim_pair)
+let mim_rail_top_v = vecmax(abs(v(vhv) - v(xdut.mid)))
+let mim_rail_bottom_v = vecmax(abs(v(xdut.mid)))
+let mim_divider_v = vecmax(abs(v(vhv) - v(xdut.xdiv.tap1)))
+let mim_divider_bottom_v = vecmax(abs(v(xdut.fb)))
+print mim_stage1_v mim_stage2_v mim_stage3_v mim_stage4_v mim_rail_top_v mim_rail_bottom_v mim_divider_v mim_divider_bottom_v
 .endc
 .end

@@ -27,7 +27,8 @@ rshunt   istim     0         100meg
 * Bench load
 * ============================================================================
 * An electronic load: iload down to its 0.5 V compliance knee, then zero.
-bload    vhv       0         i = {iload} * tanh(max(v(vhv), 0) / 0.15)
+vload    vhv       load      0
+bload    load      0         i = {iload} * tanh(max(v(load), 0) / 0.15)
 
 * ============================================================================
 * Macro and output loads
@@ -41,17 +42,41 @@ cdone    done      0         5f
 .tran 1n 30u
 
 .control
-save v(vhv) v(en) v(ready) v(pass) v(done) v(sout) i(bload)
+save v(vhv) v(en) v(ready) v(pass) v(done) v(sout) i(vload)
+save v(xdut.xcore.ph) v(xdut.xcore.phb) v(xdut.mid) v(xdut.fb) v(xdut.xdiv.tap1)
+save v(xdut.xcore.xstage1.fly_a) v(xdut.xcore.xstage1.fly_b) v(xdut.xcore.xstage2.fly_a) v(xdut.xcore.xstage2.fly_b)
+save v(xdut.xcore.xstage3.fly_a) v(xdut.xcore.xstage3.fly_b) v(xdut.xcore.xstage4.fly_a) v(xdut.xcore.xstage4.fly_b)
 run
 
 meas tran t_en    when v(en)=0.9    rise=1
 meas tran t_5v7   when v(vhv)=5.7   rise=1
 meas tran t_ready when v(ready)=0.9 rise=1
 meas tran rest_v  find v(vhv) at=$&t_en
+meas tran peak_v  max  v(vhv) from=$&t_ready to=30u
 let t_5v7_us  = (t_5v7 - t_en) * 1e6
 let ready_us  = (t_ready - t_en) * 1e6
 let pass      = v(pass)[length(v(pass)) - 1] > 0.9
 let done      = v(done)[length(v(done)) - 1] > 0.9
-print t_5v7_us ready_us rest_v pass done
+print t_5v7_us ready_us rest_v peak_v pass done
+
+* Largest voltage across every MIM group
+let mim_pair = vector(2)
+let mim_pair[0] = vecmax(abs(v(xdut.xcore.xstage1.fly_a) - v(xdut.xcore.ph)))
+let mim_pair[1] = vecmax(abs(v(xdut.xcore.xstage1.fly_b) - v(xdut.xcore.phb)))
+let mim_stage1_v = vecmax(mim_pair)
+let mim_pair[0] = vecmax(abs(v(xdut.xcore.xstage2.fly_a) - v(xdut.xcore.ph)))
+let mim_pair[1] = vecmax(abs(v(xdut.xcore.xstage2.fly_b) - v(xdut.xcore.phb)))
+let mim_stage2_v = vecmax(mim_pair)
+let mim_pair[0] = vecmax(abs(v(xdut.xcore.xstage3.fly_a) - v(xdut.xcore.ph)))
+let mim_pair[1] = vecmax(abs(v(xdut.xcore.xstage3.fly_b) - v(xdut.xcore.phb)))
+let mim_stage3_v = vecmax(mim_pair)
+let mim_pair[0] = vecmax(abs(v(xdut.xcore.xstage4.fly_a) - v(xdut.xcore.ph)))
+let mim_pair[1] = vecmax(abs(v(xdut.xcore.xstage4.fly_b) - v(xdut.xcore.phb)))
+let mim_stage4_v = vecmax(mim_pair)
+let mim_rail_top_v = vecmax(abs(v(vhv) - v(xdut.mid)))
+let mim_rail_bottom_v = vecmax(abs(v(xdut.mid)))
+let mim_divider_v = vecmax(abs(v(vhv) - v(xdut.xdiv.tap1)))
+let mim_divider_bottom_v = vecmax(abs(v(xdut.fb)))
+print mim_stage1_v mim_stage2_v mim_stage3_v mim_stage4_v mim_rail_top_v mim_rail_bottom_v mim_divider_v mim_divider_bottom_v
 .endc
 .end

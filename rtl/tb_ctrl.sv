@@ -23,14 +23,18 @@ module tb_ctrl (
     // ========================================================================
     // bias_ok is asynchronous to clk. en low clears the chain at once, so the
     // pump is never released before the bias has been seen on two edges.
-    logic [1:0] release_sync;
+    // cmp is trusted two clocks later still, because a comparator that has
+    // only just been biased can still show its unbiased "stop".
+    logic [3:0] release_sync;
     logic       run;
+    logic       settled;
 
     always_ff @(posedge clk or negedge en)
-        if (!en) release_sync <= 2'b00;
-        else     release_sync <= {release_sync[0], bias_ok};
+        if (!en) release_sync <= 4'b0000;
+        else     release_sync <= {release_sync[2:0], bias_ok};
 
-    assign run = release_sync[1];
+    assign run     = release_sync[1];
+    assign settled = release_sync[3];
 
     // ========================================================================
     // Pump clock gate
@@ -59,7 +63,7 @@ module tb_ctrl (
 
     always_ff @(posedge clk or negedge en)
         if (!en)                    ready <= 1'b0;
-        else if (run & trip_sync[1]) ready <= 1'b1;
+        else if (settled & trip_sync[1]) ready <= 1'b1;
 
     // ========================================================================
     // Stimulus arming

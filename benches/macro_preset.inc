@@ -1,0 +1,14 @@
+* ----------------------------------------------------------------------------
+* macro_preset.inc   rail and pump nodes preset near regulation
+* ----------------------------------------------------------------------------
+* Every pump node is preset as it stands with ph low and phb high. A rail
+* preset alone left the stage nodes at an operating point far from any
+* pumping state, and the first microsecond then took minutes.
+.param vhv_preset = 6.0
+.param vhv_step   = {(vhv_preset - vdd)/4}
+.ic v(vhv)={vhv_preset} v(xdut.mid)={vhv_preset/2}
++ v(xdut.xcore.pump1)={vdd+1*vhv_step} v(xdut.xcore.pump2)={vdd+2*vhv_step} v(xdut.xcore.pump3)={vdd+3*vhv_step}
++ v(xdut.xcore.xstage1.fly_a)={vdd+0*vhv_step} v(xdut.xcore.xstage1.fly_b)={vdd+1*vhv_step}
++ v(xdut.xcore.xstage2.fly_a)={vdd+1*vhv_step} v(xdut.xcore.xstage2.fly_b)={vdd+2*vhv_step}
++ v(xdut.xcore.xstage3.fly_a)={vdd+2*vhv_step} v(xdut.xcore.xstage3.fly_b)={vdd+3*vhv_step}
++ v(xdut.xcore.xstage4.fly_a)={vdd+3*vhv_step} v(xdut.xcore.xstage4.fly_b)={vdd+4*vhv_step}
