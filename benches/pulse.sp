@@ -44,10 +44,10 @@ csout    sout      0         5f
 cpass    pass      0         5f
 cdone    done      0         5f
 
-.tran 1n 26u
+.tran 5n 26u
 
 .control
-save v(vhv) v(elec) v(stim) v(ready) v(istim) i(vmeas) i(rshunt) i(vvdd)
+save v(vhv) v(elec) v(stim) v(ready) v(istim) i(vmeas) i(vvdd) v(xdut.sink_on)
 run
 
 meas tran t_ready when v(ready)=0.9 rise=1
@@ -58,11 +58,15 @@ meas tran charge    integ i(vmeas)  from=$&t_on to=$&t_tail
 meas tran vhv_start find  v(vhv)    at=$&t_on
 meas tran elec_min  min   v(elec)   from=$&t_on to=$&t_off
 meas tran pin_v     avg   v(istim)  from=$&t_on to=$&t_off
-meas tran shunt_i   avg   i(rshunt) from=$&t_on to=$&t_off
+meas tran tail      integ i(vmeas)  from=$&t_off to=$&t_tail
+let t_mid = t_on + 10u
+meas tran i_mid     find  i(vmeas)  at=$&t_mid
 
 let charge_nc     = charge * 1e9
-let shunt_na      = shunt_i * 1e9
+let shunt_na      = pin_v / 100meg * 1e9
+let tail_pc       = tail * 1e12
+let i_mid_ua      = i_mid * 1e6
 let ready_us      = t_ready * 1e6
-print charge_nc vhv_start elec_min pin_v shunt_na ready_us
+print charge_nc tail_pc i_mid_ua vhv_start elec_min pin_v shunt_na ready_us
 .endc
 .end

@@ -41,7 +41,7 @@ csout    sout      0         5f
 cpass    pass      0         5f
 cdone    done      0         5f
 
-.tran 1n {t_stop}
+.tran 5n {t_stop}
 
 .control
 save v(vdd) v(vhv) v(ready) v(xdut.cmp) i(vvdd) i(vload)

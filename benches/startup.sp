@@ -39,7 +39,7 @@ csout    sout      0         5f
 cpass    pass      0         5f
 cdone    done      0         5f
 
-.tran 1n 30u
+.tran 5n 30u
 
 .control
 save v(vhv) v(en) v(ready) v(pass) v(done) v(sout) i(vload)

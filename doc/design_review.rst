@@ -1,0 +1,218 @@
+=============================
+TherapyBoost design review
+=============================
+
+1. Plan review
+==============
+
+The plan was reviewed before any circuit existed. Each finding below was
+worked through as a concrete failing case at its worst corner, and the plan
+was fixed before design work started. No limit was eased. The last column
+names the run that covers the finding. Results of those runs are in
+``doc/review_runs.rst``.
+
+.. list-table:: Findings of the plan review
+   :header-rows: 1
+   :widths: 5 38 9 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Run
+   * - R1
+     - Sink cascode with its body at vss, elec at 5.5 V: impact ionisation
+       adds 3 to 13% of the drain current as bulk current, so the sink
+       current rises past the 2% flatness limit.
+     - serious
+     - Cascode and its bias replica in their own p-well over deep n-well,
+       body on source, so that current returns through the mirror.
+     - ``make r1``: I(elec) and cascode body current at 0.8, 3, 4, 5 and
+       5.5 V, every corner.
+   * - R2
+     - A single-layer 500 pF rail capacitor holds 5.85 to 6.6 V, past the
+       kit's 0 to 5.0 V MIM model range, and stage 4 flying capacitors hold
+       about 4.9 to 5.3 V.
+     - serious
+     - Rail capacitor as cap_mim_m3_2 in series over cap_mim_m3_1 with a
+       mid-plate bleeder. Divider upper MIM as two in series. Stage 4
+       excursion stated in the datasheet.
+     - ``make r2``: largest voltage across every MIM in reg and startup.
+   * - R3
+     - At ff and 100 uA the divider's own substrate capacitance delays fb by
+       55 to 330 ns, and ripple reaches 0.46 to 0.64 V against 0.40 V.
+     - serious
+     - A 1:4 MIM divider in parallel with the string keeps the fb lag under
+       20 ns. The lag is a line of the ripple budget.
+     - ``make r3``: 1.5 V/us ramp through 6.0 V, delay to cmp at ss and ff.
+   * - R4
+     - Re-enable at ff after 20 us low: the rail is still near 6 V, and a
+       comparator that reads "pump" until biased lets the pump run open loop
+       to 7.5 to 9.2 V.
+     - serious
+     - bias_ok from tb_bias. tb_ctrl releases the pump two clocks after en
+       and bias_ok. The comparator reads "stop" while unbiased.
+     - ``make r4``: re-enable at ff and ss, highest rail over 300 us.
+   * - R5
+     - A retest of a charged rail passes a weak pump. With no trip, done
+       never rises and a tester waits forever.
+     - serious
+     - done at the first trip or at 255. pass only for a trip below 255. A
+       first sample reading "stop" ends the test with FAIL.
+     - Logic bench cases (comes with the sequencer).
+   * - R6
+     - About 25 whole-macro transients at 5 to 10 CPU seconds a simulated
+       microsecond do not fit 30 minutes of CI.
+     - serious
+     - reg and pulse start from a preset state near regulation. The
+       sequencer is clock-gated while test is low. The benches carry
+       measured ``minutes``.
+     - ``make r6``: one reg run at 0 uA at ss, timed. CI wall time recorded.
+   * - R7
+     - A stim that rises with en or before it draws current from a rail that
+       is still starting, and the pulse loses charge with nothing to show it.
+     - moderate
+     - ready is a port. The sink is armed only by a stim rising edge while
+       ready is high.
+     - ``make r7``: pulse variants at ss and ff.
+   * - R8
+     - A 10 MOhm bench shunt on istim loses 0.5 to 1% of the stimulus
+       current.
+     - moderate
+     - The bench source has 100 MOhm. The 0.1% it costs is a line of the
+       charge budget.
+     - ``make r8``: istim pin voltage and shunt current in pulse at ss and
+       ff.
+   * - R9
+     - Flying nodes swing past their wells by the transfer drop for a few
+       nanoseconds. In silicon the drain junctions inject into the deep
+       n-well and substrate, which BSIM does not show.
+     - moderate
+     - Dynamic bulk on every switch.
+     - ``make r9``: peak drain-bulk forward bias in a burst at tt and ff.
+
+2. Second review
+================
+
+A second reading of the plan and the specification found the case below.
+It was worked through on the plan's own sequences and not simulated, since
+the sequencer is not built yet.
+
+.. list-table:: Findings of the second review
+   :header-rows: 1
+   :widths: 5 38 9 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Run
+   * - R10
+     - The plan counts test cycles from the release of reset, which waits
+       for bias_ok. A part whose bias takes 18 us to start and whose pump
+       then trips after 80 cycles should read 255 with pass low (about 260
+       cycles from enable). It reads 80 with pass high. With a dead bias the
+       logic stays in reset, done never rises and the tester hangs.
+     - serious
+     - The sequencer's counter is released by the synchronised en alone,
+       so it counts and saturates without bias_ok. A comparator trip is
+       accepted only after bias_ok and the two-clock release.
+     - Logic bench cases with a late and a dead bias_ok (come with the
+       sequencer, listed as pending).
+
+3. Review of the changed plan
+=============================
+
+Two changes to the plan were reviewed in the same way before design work on
+them went on: the production-test count from enable (R10) and the graded
+MIM ladder of the divider. The review had the specification, the plan, the
+two changes and the RTL of tb_ctrl, and worked its cases by hand with no
+simulation. Its findings are below. The cases that it worked and found to
+hold were the DC ratio and MIM voltages of the ladder, the rail decay with en
+low, a dead bias, the 1 mA load, en rising and falling, en falling during a
+pulse, a stim already high when ready rises, metastability of bias_ok and of
+the arming flop, and the start-up time.
+
+.. list-table:: Findings of the review of the changed plan
+   :header-rows: 1
+   :widths: 5 38 9 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Run
+   * - C1
+     - bias_ok rises 20 ns before a clock edge. The comparator, biased only
+       from that moment, still shows its unbiased "stop" when trip_sync
+       samples it, so ready is set two clocks after release with the rail
+       near vdd, and a stim then draws a pulse from an uncharged rail.
+     - serious
+     - Fixed in tb_ctrl. ready (and later the sequencer's trip) accepts cmp
+       only from a release stage two clocks after the pump's own release,
+       so the first trusted sample is at least 200 ns after bias_ok.
+     - startup and pulse print the time of ready. Logic bench cases with cmp
+       leaving "stop" 0, 50 and 150 ns after bias_ok come with the logic
+       bench.
+   * - C2
+     - The ladder was graded for 0.39 pF of string capacitance a unit,
+       while the failure note quotes 0.67 pF. Graded for the wrong load,
+       the ladder lags by hundreds of nanoseconds, and at ff the first trip
+       from start-up overshoots past 6.6 V.
+     - serious
+     - The 0.39 pF is what the kit's res_high_po model puts on each unit,
+       and front_step measures a lead of 3 to 5 ns at every corner on the
+       schematic. The layout's own tap capacitance will differ, so the
+       ladder is graded again from extraction when the divider is drawn.
+       startup now prints the rail peak after the first trip.
+     - ``make r3``, startup peak_v. Extracted grading stays pending.
+   * - C3
+     - The ripple budget leaves out packet quantisation. At ff and 100 uA a
+       trip in the high clock phase lets up to two more packets through,
+       and the ripple reaches about 0.33 to 0.37 V.
+     - moderate
+     - None needed while reg shows the real figure at every corner. The
+       budget of the datasheet counts three packets.
+     - reg ripple at ff.
+   * - C4
+     - test is asynchronous. Raised while en is high, it starts a count from
+       that moment, and lowered during the shift-out it freezes sout.
+     - moderate
+     - Sequencer rule: test is synchronised and captured once at release,
+       and is read only while en is low.
+     - Logic bench (pending with the sequencer).
+   * - C5
+     - A retest soon after en falls finds the rail between 5.6 and 6.2 V
+       (time constant 1.5 ms), so the count measures the ripple phase, not
+       the pump.
+     - moderate
+     - Sequencer rule: en must be low for at least 7.5 ms before a test.
+     - Logic bench and model retest (pending).
+   * - C6
+     - The expected count of 60 to 100 cycles does not fit the plan's own
+       start-up numbers, which give about 30 to 130, and an 18 us bias
+       followed by a fast pump still passes at 207 to 246 cycles.
+     - minor
+     - Expected window restated as 30 to 130 cycles. A slow bias is screened
+       by the tester's own count limit.
+     - Logic bench and startup count (pending).
+   * - C7
+     - The shift-out boundary is not defined, so a tester can read the word
+       one bit late.
+     - minor
+     - Sequencer rule: the MSB is on sout at the first rising edge after
+       done, sout is low before done and holds the LSB after it.
+     - Logic bench (pending).
+   * - C8
+     - cmp goes straight into the latch gate, which can go metastable when
+       cmp changes within its setup window, and give one runt clock pulse.
+     - minor
+     - None. A runt gives one partial transfer, which the pump tolerates.
+       The datasheet does not claim that no pulse is ever cut short.
+     - Not simulated.
+   * - C9
+     - The plan gives 0.5 mA at ss as the edge of regulation. With its own
+       Voc and Rout budgets it is 0.26 mA.
+     - minor
+     - The datasheet uses the measured figure.
+     - None.
