@@ -9,6 +9,7 @@ CONFIG     := signoff/therapyboost.toml
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 REVIEW     := runs/review.toml
 CORNER     ?= tt
+COMMA      := ,
 
 LEAVES     := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(LEAVES:%=build/netlist/%.spice)
@@ -54,12 +55,15 @@ main: all
 # ============================================================================
 # Design-review runs
 # ============================================================================
-# Each run appends every figure line that signoff sim prints to doc/runs/.
-# record: NAME, configuration and bench, corners, extra arguments
+# Each run appends the figure lines of every ngspice log to doc/runs/.
+# record: NAME, step, configuration and bench, corners, extra arguments
 define record
-	@for corner in $(3); do \
-	    echo "== signoff sim $(2) --corner $$corner $(4)"; \
-	    signoff sim $(2) --corner $$corner $(4) | grep -v '^Not a sign-off'; \
+	@echo "== signoff sim $(3) --corner $(4) $(5)" >> doc/runs/$(1).txt
+	@signoff sim $(3) --corner $(4) $(5) --out build/runs/$(1)-$(2) 2>&1 \
+	    | grep -v '^Not a sign-off' | cut -c1-240 | tee -a doc/runs/$(1).txt
+	@for log in build/runs/$(1)-$(2)/spec/*/*/run.log; do \
+	    where=$$(basename $$(dirname $$log)); \
+	    grep -E '^[a-z_0-9]+ = [-+0-9.e]+$$' $$log | sed "s/^/$$where  /"; \
 	done | tee -a doc/runs/$(1).txt
 endef
 
@@ -70,42 +74,42 @@ endef
 
 r1: all
 	$(call start,r1)
-	$(call record,r1,$(CONFIG) sink,tt ss ff)
+	$(call record,r1,sink,$(CONFIG) sink,tt$(COMMA)ss$(COMMA)ff)
 
 r2: all
 	$(call start,r2)
-	$(call record,r2,$(CONFIG) reg,tt ss ff,--at iload=0)
-	$(call record,r2,$(CONFIG) reg,tt ss ff,--at iload=1e-4)
-	$(call record,r2,$(CONFIG) startup,tt ss ff)
+	$(call record,r2,idle,$(CONFIG) reg,tt$(COMMA)ss$(COMMA)ff,--at iload=0)
+	$(call record,r2,load,$(CONFIG) reg,tt$(COMMA)ss$(COMMA)ff,--at iload=1e-4)
+	$(call record,r2,startup,$(CONFIG) startup,tt$(COMMA)ss$(COMMA)ff)
 
 r3: all
 	$(call start,r3)
-	$(call record,r3,runs/front.toml front_step,ss ff)
+	$(call record,r3,step,runs/front.toml front_step,ss$(COMMA)ff)
 
 r4: all
 	$(call start,r4)
-	$(call record,r4,$(REVIEW) reenable,ss ff,--at iload=0)
-	$(call record,r4,$(REVIEW) reenable,ss ff,--at iload=1e-4)
-	$(call record,r4,$(CONFIG) biasstart,ss ff)
+	$(call record,r4,idle,$(REVIEW) reenable,ss$(COMMA)ff,--at iload=0)
+	$(call record,r4,load,$(REVIEW) reenable,ss$(COMMA)ff,--at iload=1e-4)
+	$(call record,r4,bias,$(CONFIG) biasstart,ss$(COMMA)ff)
 
 r6: all
 	$(call start,r6)
 	@{ /usr/bin/time -f 'elapsed %e s, user %U s' \
-	    signoff sim $(CONFIG) reg --corner ss --at iload=0; } 2>&1 | tee -a doc/runs/r6.txt
+	    signoff sim $(CONFIG) reg --corner ss --at iload=0 --out build/runs/r6; } 2>&1 | tee -a doc/runs/r6.txt
 
 r7: all
 	$(call start,r7)
-	$(call record,r7,$(CONFIG) pulse,ss ff,--at stim_at=0.3u)
-	$(call record,r7,$(CONFIG) pulse,ss ff,--at en_at=8.3u --at stim_at=0.3u)
-	$(call record,r7,$(CONFIG) pulse,ss ff)
+	$(call record,r7,with_en,$(CONFIG) pulse,ss$(COMMA)ff,--at stim_at=0.3u)
+	$(call record,r7,before_en,$(CONFIG) pulse,ss$(COMMA)ff,--at en_at=8.3u --at stim_at=0.3u)
+	$(call record,r7,after_ready,$(CONFIG) pulse,ss$(COMMA)ff)
 
 r8: all
 	$(call start,r8)
-	$(call record,r8,$(CONFIG) pulse,ss ff)
+	$(call record,r8,pulse,$(CONFIG) pulse,ss$(COMMA)ff)
 
 r9: all
 	$(call start,r9)
-	$(call record,r9,runs/pump.toml pump_burst,tt ff)
+	$(call record,r9,burst,runs/pump.toml pump_burst,tt$(COMMA)ff)
 
 # ============================================================================
 # Sign-off
