@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * pulse.sp   full-scale 20 us pulse into the electrode model
 * ----------------------------------------------------------------------------
-.include ../spice/therapyboost.spice
+.include macro_bench.inc
 .include macro_preset.inc
 
 .param en_at   = 0.3u
@@ -11,21 +11,9 @@
 * ============================================================================
 * Supply and inputs
 * ============================================================================
-vvdd     vdd       0         {vdd}
-vclk     clk_src   0         pulse(0 {vdd} 0 1n 1n 49n 100n)
-rclk     clk_src   clk       1k
 ven      en_src    0         pwl(0 0 {en_at} 0 {en_at+1n} {vdd})
-ren      en_src    en        1k
 vstim    stim_src  0         pwl(0 0 {stim_at} 0 {stim_at+1n} {vdd} {stim_at+width} {vdd} {stim_at+width+1n} 0)
-rstim    stim_src  stim      1k
 vtest    test_src  0         0
-rtest    test_src  test      1k
-vvref    vref_src  0         1.2
-rvref    vref_src  vref      10k
-
-* Current DAC output: 10 uA with 100 MOhm
-iistim   0         istim     10u
-rshunt   istim     0         100meg
 
 * ============================================================================
 * Electrode model
@@ -34,15 +22,6 @@ racc     vhv       e_access  30k
 rdl      e_access  e_layer   50k
 cdl      e_access  e_layer   1.14n
 vmeas    e_layer   elec      0
-
-* ============================================================================
-* Macro and output loads
-* ============================================================================
-xdut     vdd 0 en clk vref istim stim test vhv elec ready sout pass done therapyboost
-cready   ready     0         5f
-csout    sout      0         5f
-cpass    pass      0         5f
-cdone    done      0         5f
 
 .tran 5n 26u
 

@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * reenable.sp   enable dropped for 20 us on a regulated rail
 * ----------------------------------------------------------------------------
-.include ../spice/therapyboost.spice
+.include macro_bench.inc
 .include macro_preset.inc
 
 .param iload   = 0
@@ -12,35 +12,14 @@
 * ============================================================================
 * Supply and inputs
 * ============================================================================
-vvdd     vdd       0         {vdd}
-vclk     clk_src   0         pulse(0 {vdd} 0 1n 1n 49n 100n)
-rclk     clk_src   clk       1k
 ven      en_src    0         pwl(0 0 {en_up} 0 {en_up+1n} {vdd} {en_down} {vdd} {en_down+1n} 0 {en_back} 0 {en_back+1n} {vdd})
-ren      en_src    en        1k
 vstim    stim_src  0         0
-rstim    stim_src  stim      1k
 vtest    test_src  0         0
-rtest    test_src  test      1k
-vvref    vref_src  0         1.2
-rvref    vref_src  vref      10k
-iistim   0         istim     10u
-rshunt   istim     0         100meg
 
 * ============================================================================
 * Bench load
 * ============================================================================
-* An electronic load: iload down to its 0.5 V compliance knee, then zero.
-vload    vhv       load      0
-bload    load      0         i = {iload} * tanh(max(v(load), 0) / 0.15)
-
-* ============================================================================
-* Macro and output loads
-* ============================================================================
-xdut     vdd 0 en clk vref istim stim test vhv elec ready sout pass done therapyboost
-cready   ready     0         5f
-csout    sout      0         5f
-cpass    pass      0         5f
-cdone    done      0         5f
+.include bench_load.inc
 
 * The pump edges set the step, so a coarse print step is enough here.
 .tran 5n 330u

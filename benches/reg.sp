@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * reg.sp   rail regulation, ripple and efficiency under a bench load
 * ----------------------------------------------------------------------------
-.include ../spice/therapyboost.spice
+.include macro_bench.inc
 .include macro_preset.inc
 
 .param iload   = 1e-4
@@ -11,35 +11,14 @@
 * ============================================================================
 * Supply and inputs
 * ============================================================================
-vvdd     vdd       0         {vdd}
-vclk     clk_src   0         pulse(0 {vdd} 0 1n 1n 49n 100n)
-rclk     clk_src   clk       1k
 ven      en_src    0         pwl(0 0 {en_at} 0 {en_at+1n} {vdd})
-ren      en_src    en        1k
 vstim    stim_src  0         0
-rstim    stim_src  stim      1k
 vtest    test_src  0         0
-rtest    test_src  test      1k
-vvref    vref_src  0         1.2
-rvref    vref_src  vref      10k
-iistim   0         istim     10u
-rshunt   istim     0         100meg
 
 * ============================================================================
 * Bench load
 * ============================================================================
-* An electronic load: iload down to its 0.5 V compliance knee, then zero.
-vload    vhv       load      0
-bload    load      0         i = {iload} * tanh(max(v(load), 0) / 0.15)
-
-* ============================================================================
-* Macro and output loads
-* ============================================================================
-xdut     vdd 0 en clk vref istim stim test vhv elec ready sout pass done therapyboost
-cready   ready     0         5f
-csout    sout      0         5f
-cpass    pass      0         5f
-cdone    done      0         5f
+.include bench_load.inc
 
 .tran 5n {t_stop}
 

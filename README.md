@@ -33,7 +33,38 @@ the rail sits in a narrow window at every corner with no trim.
 
 ## 2. Results
 
-RESULTS_TABLE
+The table below gives the worst figure of each row of the specification over
+the three locked corners, from `make check` (`signoff run
+signoff/therapyboost.toml`) on the schematic netlists. tt is 1.8 V and 27 C,
+ss is 1.62 V and 0 C with resistors and capacitors high, and ff is 1.98 V and
+85 C with resistors and capacitors low. Rows that the specification sets on
+an extracted layout are met on the schematic only, because the pump core is
+not drawn yet.
+
+| Row                      | Limit             | Worst (schematic)        | Least to greatest   | Status            |
+|--------------------------|-------------------|--------------------------|---------------------|-------------------|
+| main_typical             | 1.94 to 2.06 nC   | 1.9969 nC at tt          | 1.9969              | met               |
+| main_corners             | 1.94 to 2.06 nC   | 1.9960 nC at ss          | 1.9960 to 1.9987    | met               |
+| rail_min                 | at least 5.7 V    | 5.912 V at ff, 100 uA    | 5.912 to 5.949      | met               |
+| rail_max                 | at most 6.6 V     | 6.104 V at tt, 100 uA    | 6.025 to 6.104      | met               |
+| ripple                   | at most 400 mV    | 181.5 mV at tt           | 131.9 to 181.5      | met               |
+| efficiency               | at least 35%      | 49.6% at ff              | 49.6 to 64.3        | met               |
+| supply_current           | at most 1.2 mA    | 0.575 mA at tt           | 0.575               | met               |
+| startup                  | at most 20 us     | 10.0 us at ss            | 4.50 to 10.0        | met               |
+| trip_mismatch            | 5.85 to 6.15 V    | 6.014 V at ss, 85 C      | 5.990 to 6.014 (40 samples) | met       |
+| sink_flatness            | at most 2%        | 0.60% at ff              | 0.29 to 0.60        | met               |
+| bias_startup             | at most 5 us      | 0.089 us at ss           | 0.055 to 0.089      | met               |
+| test_pass                | 1                 | 0                        | 0                   | pending, no sequencer yet |
+| model_agreement          | at most 10%       | not measured             |                     | pending, no model yet |
+| model_fail_1ma           | 0                 | not measured             |                     | pending, no model yet |
+| logic_bench              | 0 failures        | not measured             |                     | pending           |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns | not measured |            | pending           |
+| efficiency_stretch       | at least 45% (tt) | 57.9%                    | 57.9                | met (stretch)     |
+| regulation_150ua stretch | 5.7 to 6.6 V      | 5.898 V at ff, 6.061 V at tt | 5.898 to 6.061  | met (stretch)     |
+
+The verdict of that run is SIGNOFF OPEN: every failing row is on the
+pending list, so the macro is not signed off. The figures of the
+design-review runs are in doc/review_runs.rst.
 
 ## 3. Use
 
