@@ -88,8 +88,7 @@ r3: all
 
 r4: all
 	$(call start,r4)
-	$(call record,r4,idle,$(REVIEW) reenable,ss$(COMMA)ff,--at iload=0)
-	$(call record,r4,load,$(REVIEW) reenable,ss$(COMMA)ff,--at iload=1e-4)
+	$(call record,r4,enable,$(REVIEW) reenable,ss$(COMMA)ff,--at iload=0$(COMMA)1e-4)
 	$(call record,r4,bias,$(CONFIG) biasstart,ss$(COMMA)ff)
 
 r6: all

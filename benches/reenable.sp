@@ -22,7 +22,7 @@ vtest    test_src  0         0
 .include bench_load.inc
 
 * The pump edges set the step, so a coarse print step is enough here.
-.tran 5n 330u
+.tran 10n 330u
 
 .control
 save v(vhv) v(en)
