@@ -82,7 +82,8 @@ It builds the leaf netlists from the xschem schematics and the logic from its
 SystemVerilog, runs `signoff run` on each configuration in signoff/, and
 prints signoff/pending. One bench at one corner runs with
 `make pulse CORNER=ss` (likewise reg, startup, trip, sink and biasstart), and
-each design-review run with `make r1` to `make r9` (results in doc/runs/).
+each design-review run with `make r1` to `make r9` (r5 comes with the
+sequencer). Their results are in doc/review_runs.rst and doc/runs/.
 
 ## 4. Tools
 
