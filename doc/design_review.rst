@@ -156,7 +156,8 @@ the arming flop, and the start-up time.
        bench.
    * - C2
      - The ladder was graded for 0.39 pF of string capacitance a unit,
-       while the failure note quotes 0.67 pF. Graded for the wrong load,
+       while the failure note quoted 0.67 pF (an arithmetic slip, since
+       corrected to 0.40 pF). Graded for the wrong load,
        the ladder lags by hundreds of nanoseconds, and at ff the first trip
        from start-up overshoots past 6.6 V.
      - serious

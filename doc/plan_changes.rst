@@ -15,7 +15,7 @@ description is in ``doc/production_test.rst``.
 2. Divider compensation
 =======================
 
-The string's own capacitance to substrate (about 0.67 pF a unit at the
+The string's own capacitance to substrate (about 0.40 pF a unit at the
 1.41 um width that the ratio budget needs) is comparable to a 1 pF over
 4 pF MIM divider, which holds only fb and lets the middle taps lag. The
 divider therefore carries a graded MIM ladder, one element across each of

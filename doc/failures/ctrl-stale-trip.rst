@@ -26,5 +26,5 @@ The release synchroniser has two more stages. The pump is still released
 two clocks after en and bias_ok, and its gate reads the live cmp. ready
 accepts a synchronised cmp only from the fourth stage, so the first trusted
 sample is taken at least 200 ns after bias_ok, well after the comparator's
-bias has settled (biasstart gives under 0.2 us to within 10% at every
-corner). The sequencer will take its trips from the same stage.
+bias has settled (``make r4`` runs biasstart, which gives 0.055 to 0.089 us
+to 90% of the final current at ss and ff, schematic). The sequencer will take its trips from the same stage.

@@ -6,8 +6,8 @@ Divider lag against the string's own capacitance
 
 The budget is a lag of fb behind a 1.5 V/us rail ramp of under 20 ns. The ratio budget
 (3.5 sigma of mismatch under 0.2%) sets each 600 kOhm res_high_po unit to 1.41 um by
-2.66 mm, which carries about 0.67 pF to substrate. That is comparable to a 1 pF over 4 pF
-MIM divider, which compensates the ratio but cannot supply the string's own parasitic
+2.66 mm, which carries about 0.40 pF to substrate in the kit's model (0.106 fF/um2).
+That is comparable to a 1 pF over 4 pF MIM divider, which compensates the ratio but cannot supply the string's own parasitic
 current, so the lag grows toward 4 R c (about 1.6 us) on a long ramp.
 
 The figures below come from an exploratory deck at tt with ideal capacitors in place of the

@@ -4,7 +4,9 @@ Whole-macro preset near regulation
 1. Failure
 ----------
 
-The first reg run at tt and 100 uA preset the rail, the rail capacitor's mid
+The figures below are schematic. The first reg run at tt and 100 uA
+(``signoff sim`` of benches/reg.sp, and ngspice alone on a copy of its run
+deck cut to 1.5 us and 0.66 us) preset the rail, the rail capacitor's mid
 plate and the three inter-stage nodes by .ic, and left the flying nodes to
 the operating point. The first nanosecond of the transient then took more
 than four minutes of CPU time. With the rail and mid plate preset alone, the
@@ -25,5 +27,6 @@ the moment the transient starts.
 
 benches/macro_preset.inc presets every pump node as it stands with ph low and
 phb high: stage k has fly_a at vdd + (k - 1) s and fly_b at vdd + k s, with
-s = (vhv - vdd) / 4. reg at tt and 100 uA then ran 16 us in about three
+s = (vhv - vdd) / 4. reg at tt and 100 uA (``signoff sim signoff/therapyboost.toml reg
+--corner tt --at iload=1e-4``, schematic) then ran 16 us in about three
 minutes.

@@ -1,4 +1,14 @@
 Sink mirror ratio under mismatch
+================================
+
+1. Failure
+----------
+
+The sink's mirror ratio must be right within 1% for every pulse to deliver
+2.0 nC within 3%. Over 20 fixed-seed mismatch samples at tt,
+``signoff sim signoff/therapyboost.toml sink --corner tt --samples 20``
+(schematic) gave the spread below, a sigma of 0.85%.
+
 ===================  ================  =======
 Figure               Range             Sigma
 ===================  ================  =======
