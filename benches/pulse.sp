@@ -26,7 +26,7 @@ vmeas    e_layer   elec      0
 .tran 5n 26u
 
 .control
-save v(vhv) v(elec) v(stim) v(ready) v(istim) i(vmeas) i(vvdd) v(xdut.sink_on)
+save v(vhv) v(elec) v(stim) v(ready) v(istim) i(vmeas) i(vvdd)
 run
 
 meas tran t_ready when v(ready)=0.9 rise=1

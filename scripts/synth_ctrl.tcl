@@ -101,8 +101,7 @@ dict for {instance cell} [dict get $module cells] {
         } elseif {[dict exists $connections $pin]} {
             lappend nodes [net [lindex [dict get $connections $pin] 0]]
         } elseif {[dict get $design modules $type ports $pin direction] eq "output"} {
-            lappend nodes open_[incr number]_$pin
-            incr number -1
+            lappend nodes open_[expr {$number + 1}]_$pin
         } else {
             error "pin $pin of $instance is not connected"
         }
