@@ -8,7 +8,7 @@
 .param vhv_step   = {(vhv_preset - vdd)/4}
 .ic v(vhv)={vhv_preset} v(xdut.mid)={vhv_preset/2}
 + v(xdut.xcore.pump1)={vdd+1*vhv_step} v(xdut.xcore.pump2)={vdd+2*vhv_step} v(xdut.xcore.pump3)={vdd+3*vhv_step}
-+ v(xdut.xcore.xstage1.fly_a)={vdd+0*vhv_step} v(xdut.xcore.xstage1.fly_b)={vdd+1*vhv_step}
-+ v(xdut.xcore.xstage2.fly_a)={vdd+1*vhv_step} v(xdut.xcore.xstage2.fly_b)={vdd+2*vhv_step}
-+ v(xdut.xcore.xstage3.fly_a)={vdd+2*vhv_step} v(xdut.xcore.xstage3.fly_b)={vdd+3*vhv_step}
-+ v(xdut.xcore.xstage4.fly_a)={vdd+3*vhv_step} v(xdut.xcore.xstage4.fly_b)={vdd+4*vhv_step}
++ v(xdut.xcore.fly1_a)={vdd+0*vhv_step} v(xdut.xcore.fly1_b)={vdd+1*vhv_step}
++ v(xdut.xcore.fly2_a)={vdd+1*vhv_step} v(xdut.xcore.fly2_b)={vdd+2*vhv_step}
++ v(xdut.xcore.fly3_a)={vdd+2*vhv_step} v(xdut.xcore.fly3_b)={vdd+3*vhv_step}
++ v(xdut.xcore.fly4_a)={vdd+3*vhv_step} v(xdut.xcore.fly4_b)={vdd+4*vhv_step}

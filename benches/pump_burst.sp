@@ -44,10 +44,10 @@ rgate     gated     ckg 1k
 * ============================================================================
 .ic v(vhv)={preset}
 + v(xcore.pump1)={vdd+1*step} v(xcore.pump2)={vdd+2*step} v(xcore.pump3)={vdd+3*step}
-+ v(xcore.xstage1.fly_a)={vdd+0*step} v(xcore.xstage1.fly_b)={vdd+1*step}
-+ v(xcore.xstage2.fly_a)={vdd+1*step} v(xcore.xstage2.fly_b)={vdd+2*step}
-+ v(xcore.xstage3.fly_a)={vdd+2*step} v(xcore.xstage3.fly_b)={vdd+3*step}
-+ v(xcore.xstage4.fly_a)={vdd+3*step} v(xcore.xstage4.fly_b)={vdd+4*step}
++ v(xcore.fly1_a)={vdd+0*step} v(xcore.fly1_b)={vdd+1*step}
++ v(xcore.fly2_a)={vdd+1*step} v(xcore.fly2_b)={vdd+2*step}
++ v(xcore.fly3_a)={vdd+2*step} v(xcore.fly3_b)={vdd+3*step}
++ v(xcore.fly4_a)={vdd+3*step} v(xcore.fly4_b)={vdd+4*step}
 
 * ============================================================================
 * Run and figures
@@ -55,14 +55,14 @@ rgate     gated     ckg 1k
 .control
 save v(vdd) v(vhv) v(ckg) v(xcore.ph) v(xcore.phb) i(vsupply)
 + v(xcore.pump1) v(xcore.pump2) v(xcore.pump3)
-+ v(xcore.xstage1.fly_a) v(xcore.xstage1.fly_b) v(xcore.xstage1.pwell_a)
-+ v(xcore.xstage1.pwell_b) v(xcore.xstage1.nwell_a) v(xcore.xstage1.nwell_b)
-+ v(xcore.xstage2.fly_a) v(xcore.xstage2.fly_b) v(xcore.xstage2.pwell_a)
-+ v(xcore.xstage2.pwell_b) v(xcore.xstage2.nwell_a) v(xcore.xstage2.nwell_b)
-+ v(xcore.xstage3.fly_a) v(xcore.xstage3.fly_b) v(xcore.xstage3.pwell_a)
-+ v(xcore.xstage3.pwell_b) v(xcore.xstage3.nwell_a) v(xcore.xstage3.nwell_b)
-+ v(xcore.xstage4.fly_a) v(xcore.xstage4.fly_b) v(xcore.xstage4.pwell_a)
-+ v(xcore.xstage4.pwell_b) v(xcore.xstage4.nwell_a) v(xcore.xstage4.nwell_b)
++ v(xcore.fly1_a) v(xcore.fly1_b) v(xcore.pwell1_a)
++ v(xcore.pwell1_b) v(xcore.nwell1_a) v(xcore.nwell1_b)
++ v(xcore.fly2_a) v(xcore.fly2_b) v(xcore.pwell2_a)
++ v(xcore.pwell2_b) v(xcore.nwell2_a) v(xcore.nwell2_b)
++ v(xcore.fly3_a) v(xcore.fly3_b) v(xcore.pwell3_a)
++ v(xcore.pwell3_b) v(xcore.nwell3_a) v(xcore.nwell3_b)
++ v(xcore.fly4_a) v(xcore.fly4_b) v(xcore.pwell4_a)
++ v(xcore.pwell4_b) v(xcore.nwell4_a) v(xcore.nwell4_b)
 tran 0.25n 6u
 
 let vsup = v(vdd)[0]
@@ -82,15 +82,14 @@ let mim_max_v     = 0
 foreach stage 1 2 3 4
   set in    = $inputs[$stage]
   set out   = $outputs[$stage]
-  set cell  = xcore.xstage$stage
-  let forward_pwell_a_in  = vecmax(v({$cell}.pwell_a) - v($in)         - skip)
-  let forward_pwell_a_fly = vecmax(v({$cell}.pwell_a) - v({$cell}.fly_a) - skip)
-  let forward_pwell_b_in  = vecmax(v({$cell}.pwell_b) - v($in)         - skip)
-  let forward_pwell_b_fly = vecmax(v({$cell}.pwell_b) - v({$cell}.fly_b) - skip)
-  let forward_nwell_a_fly = vecmax(v({$cell}.fly_a) - v({$cell}.nwell_a) - skip)
-  let forward_nwell_a_out = vecmax(v($out)        - v({$cell}.nwell_a) - skip)
-  let forward_nwell_b_fly = vecmax(v({$cell}.fly_b) - v({$cell}.nwell_b) - skip)
-  let forward_nwell_b_out = vecmax(v($out)        - v({$cell}.nwell_b) - skip)
+  let forward_pwell_a_in  = vecmax(v(xcore.pwell{$stage}_a) - v($in)         - skip)
+  let forward_pwell_a_fly = vecmax(v(xcore.pwell{$stage}_a) - v(xcore.fly{$stage}_a) - skip)
+  let forward_pwell_b_in  = vecmax(v(xcore.pwell{$stage}_b) - v($in)         - skip)
+  let forward_pwell_b_fly = vecmax(v(xcore.pwell{$stage}_b) - v(xcore.fly{$stage}_b) - skip)
+  let forward_nwell_a_fly = vecmax(v(xcore.fly{$stage}_a) - v(xcore.nwell{$stage}_a) - skip)
+  let forward_nwell_a_out = vecmax(v($out)        - v(xcore.nwell{$stage}_a) - skip)
+  let forward_nwell_b_fly = vecmax(v(xcore.fly{$stage}_b) - v(xcore.nwell{$stage}_b) - skip)
+  let forward_nwell_b_out = vecmax(v($out)        - v(xcore.nwell{$stage}_b) - skip)
   foreach junction pwell_a_in pwell_a_fly pwell_b_in pwell_b_fly nwell_a_fly nwell_a_out nwell_b_fly nwell_b_out
     let value = forward_$junction
     echo "forward_{$junction}_$stage = $&value"
@@ -98,8 +97,8 @@ foreach stage 1 2 3 4
       let forward_max_v = value
     end
   end
-  let mim_a = vecmax(v({$cell}.fly_a) - v(xcore.ph))
-  let mim_b = vecmax(v({$cell}.fly_b) - v(xcore.phb))
+  let mim_a = vecmax(v(xcore.fly{$stage}_a) - v(xcore.ph))
+  let mim_b = vecmax(v(xcore.fly{$stage}_b) - v(xcore.phb))
   if mim_a > mim_max_v
     let mim_max_v = mim_a
   end
@@ -133,15 +132,14 @@ echo "cross_fall_pct = $&cross_fall_pct"
 
 let settle_max_ns = -1
 foreach stage 1 2 3 4
-  set cell = xcore.xstage$stage
   let settle_stage = 0
   foreach edge up dn
     let start = edge_$edge
     let stop  = start + 45n
-    foreach node fly_a fly_b
+    foreach node fly{$stage}_a fly{$stage}_b
       let final   = -1
-      meas tran final find v({$cell}.$node) at=$&stop
-      let outside = abs(v({$cell}.$node) - final) gt tol
+      meas tran final find v(xcore.$node) at=$&stop
+      let outside = abs(v(xcore.$node) - final) gt tol
       let inside  = (time ge start) * (time le stop)
       let last    = vecmax(outside * inside * time) - start
       if last > settle_stage

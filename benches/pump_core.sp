@@ -36,10 +36,10 @@ vclamp  clamp 0 6.0
 * every fly_b is sitting at its stage output.
 .ic v(vhv)={preset}
 + v(xcore.pump1)={vdd+1*step} v(xcore.pump2)={vdd+2*step} v(xcore.pump3)={vdd+3*step}
-+ v(xcore.xstage1.fly_a)={vdd+0*step} v(xcore.xstage1.fly_b)={vdd+1*step}
-+ v(xcore.xstage2.fly_a)={vdd+1*step} v(xcore.xstage2.fly_b)={vdd+2*step}
-+ v(xcore.xstage3.fly_a)={vdd+2*step} v(xcore.xstage3.fly_b)={vdd+3*step}
-+ v(xcore.xstage4.fly_a)={vdd+3*step} v(xcore.xstage4.fly_b)={vdd+4*step}
++ v(xcore.fly1_a)={vdd+0*step} v(xcore.fly1_b)={vdd+1*step}
++ v(xcore.fly2_a)={vdd+1*step} v(xcore.fly2_b)={vdd+2*step}
++ v(xcore.fly3_a)={vdd+2*step} v(xcore.fly3_b)={vdd+3*step}
++ v(xcore.fly4_a)={vdd+3*step} v(xcore.fly4_b)={vdd+4*step}
 
 * ============================================================================
 * Runs and figures

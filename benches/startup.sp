@@ -23,8 +23,8 @@ vtest    test_src  0         {vdd}
 .control
 save v(vhv) v(en) v(ready) v(pass) v(done) v(sout) i(vload)
 save v(xdut.xcore.ph) v(xdut.xcore.phb) v(xdut.mid) v(xdut.fb) v(xdut.xdiv.tap1)
-save v(xdut.xcore.xstage1.fly_a) v(xdut.xcore.xstage1.fly_b) v(xdut.xcore.xstage2.fly_a) v(xdut.xcore.xstage2.fly_b)
-save v(xdut.xcore.xstage3.fly_a) v(xdut.xcore.xstage3.fly_b) v(xdut.xcore.xstage4.fly_a) v(xdut.xcore.xstage4.fly_b)
+save v(xdut.xcore.fly1_a) v(xdut.xcore.fly1_b) v(xdut.xcore.fly2_a) v(xdut.xcore.fly2_b)
+save v(xdut.xcore.fly3_a) v(xdut.xcore.fly3_b) v(xdut.xcore.fly4_a) v(xdut.xcore.fly4_b)
 run
 
 meas tran t_en    when v(en)=0.9    rise=1
@@ -40,17 +40,17 @@ print t_5v7_us ready_us rest_v peak_v pass done
 
 * Largest voltage across every MIM group
 let mim_pair = vector(2)
-let mim_pair[0] = vecmax(abs(v(xdut.xcore.xstage1.fly_a) - v(xdut.xcore.ph)))
-let mim_pair[1] = vecmax(abs(v(xdut.xcore.xstage1.fly_b) - v(xdut.xcore.phb)))
+let mim_pair[0] = vecmax(abs(v(xdut.xcore.fly1_a) - v(xdut.xcore.ph)))
+let mim_pair[1] = vecmax(abs(v(xdut.xcore.fly1_b) - v(xdut.xcore.phb)))
 let mim_stage1_v = vecmax(mim_pair)
-let mim_pair[0] = vecmax(abs(v(xdut.xcore.xstage2.fly_a) - v(xdut.xcore.ph)))
-let mim_pair[1] = vecmax(abs(v(xdut.xcore.xstage2.fly_b) - v(xdut.xcore.phb)))
+let mim_pair[0] = vecmax(abs(v(xdut.xcore.fly2_a) - v(xdut.xcore.ph)))
+let mim_pair[1] = vecmax(abs(v(xdut.xcore.fly2_b) - v(xdut.xcore.phb)))
 let mim_stage2_v = vecmax(mim_pair)
-let mim_pair[0] = vecmax(abs(v(xdut.xcore.xstage3.fly_a) - v(xdut.xcore.ph)))
-let mim_pair[1] = vecmax(abs(v(xdut.xcore.xstage3.fly_b) - v(xdut.xcore.phb)))
+let mim_pair[0] = vecmax(abs(v(xdut.xcore.fly3_a) - v(xdut.xcore.ph)))
+let mim_pair[1] = vecmax(abs(v(xdut.xcore.fly3_b) - v(xdut.xcore.phb)))
 let mim_stage3_v = vecmax(mim_pair)
-let mim_pair[0] = vecmax(abs(v(xdut.xcore.xstage4.fly_a) - v(xdut.xcore.ph)))
-let mim_pair[1] = vecmax(abs(v(xdut.xcore.xstage4.fly_b) - v(xdut.xcore.phb)))
+let mim_pair[0] = vecmax(abs(v(xdut.xcore.fly4_a) - v(xdut.xcore.ph)))
+let mim_pair[1] = vecmax(abs(v(xdut.xcore.fly4_b) - v(xdut.xcore.phb)))
 let mim_stage4_v = vecmax(mim_pair)
 let mim_rail_top_v = vecmax(abs(v(vhv) - v(xdut.mid)))
 let mim_rail_bottom_v = vecmax(abs(v(xdut.mid)))

@@ -29,10 +29,6 @@ flying node up within the clock edge.} 1300 290 0 0 0.2 0.2 {}
 T {Flying capacitors} 0 520 0 0 0.3 0.3 {}
 T {22 units of 30 x 30 um at 1.82 pF make 40.0 pF
 per branch. Top plate on the flying node.} -200 790 0 0 0.2 0.2 {}
-T {Estimated wire loads} 1300 520 0 0 0.3 0.3 {}
-T {C3, C4: estimated wire loads, top-plate routing.
-C5, C6: estimated bottom-plate loads, 20000 um2
-of met3 at 12.4 aF/um2 plus fringe and strap stub.} 1300 790 0 0 0.2 0.2 {}
 T {Deep n-well} 2500 520 0 0 0.3 0.3 {}
 T {The p-well to deep n-well junction (about 0.15 pF a well)
 is not drawn. The kit's pw2dn diode stalls the transient in
@@ -44,6 +40,12 @@ C {devices/ipin.sym} -600 -620 0 0 {name=p3 lab=ph}
 C {devices/ipin.sym} -600 -580 0 0 {name=p4 lab=phb}
 C {devices/iopin.sym} -600 -540 0 0 {name=p5 lab=dnw}
 C {devices/iopin.sym} -600 -500 0 0 {name=p6 lab=vss}
+C {devices/iopin.sym} -350 -700 0 0 {name=p7 lab=fly_a}
+C {devices/iopin.sym} -350 -660 0 0 {name=p8 lab=fly_b}
+C {devices/iopin.sym} -350 -620 0 0 {name=p9 lab=pwell_a}
+C {devices/iopin.sym} -350 -580 0 0 {name=p10 lab=pwell_b}
+C {devices/iopin.sym} -350 -540 0 0 {name=p11 lab=nwell_a}
+C {devices/iopin.sym} -350 -500 0 0 {name=p12 lab=nwell_b}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -200 0 0 {name=M1 L=0.5 W=100 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -230 0 0 {name=l7 lab=fly_a}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l8 lab=fly_b}
@@ -110,15 +112,3 @@ C {devices/lab_pin.sym} 0 730 0 0 {name=l56 lab=ph}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 700 0 0 {name=C2[21:0] model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 670 0 0 {name=l57 lab=fly_b}
 C {devices/lab_pin.sym} 700 730 0 0 {name=l58 lab=phb}
-C {devices/capa.sym} 1300 700 0 0 {name=C3 value=0.1p m=1}
-C {devices/lab_pin.sym} 1300 670 0 0 {name=l59 lab=fly_a}
-C {devices/lab_pin.sym} 1300 730 0 0 {name=l60 lab=vss}
-C {devices/capa.sym} 1500 700 0 0 {name=C4 value=0.1p m=1}
-C {devices/lab_pin.sym} 1500 670 0 0 {name=l61 lab=fly_b}
-C {devices/lab_pin.sym} 1500 730 0 0 {name=l62 lab=vss}
-C {devices/capa.sym} 1700 700 0 0 {name=C5 value=0.4p m=1}
-C {devices/lab_pin.sym} 1700 670 0 0 {name=l63 lab=ph}
-C {devices/lab_pin.sym} 1700 730 0 0 {name=l64 lab=vss}
-C {devices/capa.sym} 1900 700 0 0 {name=C6 value=0.4p m=1}
-C {devices/lab_pin.sym} 1900 670 0 0 {name=l65 lab=phb}
-C {devices/lab_pin.sym} 1900 730 0 0 {name=l66 lab=vss}
