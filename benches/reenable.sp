@@ -20,6 +20,7 @@ vtest    test_src  0         0
 * Bench load
 * ============================================================================
 .include bench_load.inc
+.include stress.inc
 
 * The pump edges set the step, so a coarse print step is enough here.
 .tran 10n 330u
@@ -33,5 +34,8 @@ meas tran rail_at_en  find v(vhv)    at=$&t_back
 meas tran rail_peak_v max  v(vhv)    from=$&t_back to=330u
 meas tran rail_low_v  min  v(vhv)    from=$&t_back to=330u
 print rail_at_en rail_peak_v rail_low_v
+
+let stress_from = 0
+source $ROOT/benches/stress.ctl
 .endc
 .end

@@ -19,22 +19,22 @@ vtest    test_src  0         0
 * Bench load
 * ============================================================================
 .include bench_load.inc
+.include stress.inc
 
 .tran 5n {t_stop}
 
 .control
 save v(vdd) v(vhv) v(ready) v(xdut.cmp) i(vvdd) i(vload)
-save v(xdut.xcore.ph) v(xdut.xcore.phb) v(xdut.mid) v(xdut.fb) v(xdut.xdiv.tap1)
-save v(xdut.xcore.fly1_a) v(xdut.xcore.fly1_b) v(xdut.xcore.fly2_a) v(xdut.xcore.fly2_b)
-save v(xdut.xcore.fly3_a) v(xdut.xcore.fly3_b) v(xdut.xcore.fly4_a) v(xdut.xcore.fly4_b)
 run
 
-* Regulation window: from the first trip after ready to the last trip
+* The rail is judged from ready to the end of the run, so a sag after the
+* last trip counts. Power is taken over whole trip cycles.
 meas tran t_ready  when v(ready)=0.9     rise=1
 meas tran t_first  when v(xdut.cmp)=0.9  rise=2
 meas tran t_last   when v(xdut.cmp)=0.9  rise=last
-meas tran rail_min_v  min  v(vhv)     from=$&t_ready to=$&t_last
-meas tran rail_max_v  max  v(vhv)     from=$&t_ready to=$&t_last
+let t_end = time[length(time) - 1]
+meas tran rail_min_v  min  v(vhv)     from=$&t_ready to=$&t_end
+meas tran rail_max_v  max  v(vhv)     from=$&t_ready to=$&t_end
 meas tran supply_a    avg  i(vvdd)    from=$&t_first to=$&t_last
 meas tran load_a      avg  i(vload)   from=$&t_first to=$&t_last
 let power_out = v(vhv) * i(vload)
@@ -50,24 +50,7 @@ if t_last > t_first
   print rail_min_v rail_max_v ripple_mv supply_ma efficiency_pct load_ua window_us
 end
 
-* Largest voltage across every MIM group
-let mim_pair = vector(2)
-let mim_pair[0] = vecmax(abs(v(xdut.xcore.fly1_a) - v(xdut.xcore.ph)))
-let mim_pair[1] = vecmax(abs(v(xdut.xcore.fly1_b) - v(xdut.xcore.phb)))
-let mim_stage1_v = vecmax(mim_pair)
-let mim_pair[0] = vecmax(abs(v(xdut.xcore.fly2_a) - v(xdut.xcore.ph)))
-let mim_pair[1] = vecmax(abs(v(xdut.xcore.fly2_b) - v(xdut.xcore.phb)))
-let mim_stage2_v = vecmax(mim_pair)
-let mim_pair[0] = vecmax(abs(v(xdut.xcore.fly3_a) - v(xdut.xcore.ph)))
-let mim_pair[1] = vecmax(abs(v(xdut.xcore.fly3_b) - v(xdut.xcore.phb)))
-let mim_stage3_v = vecmax(mim_pair)
-let mim_pair[0] = vecmax(abs(v(xdut.xcore.fly4_a) - v(xdut.xcore.ph)))
-let mim_pair[1] = vecmax(abs(v(xdut.xcore.fly4_b) - v(xdut.xcore.phb)))
-let mim_stage4_v = vecmax(mim_pair)
-let mim_rail_top_v = vecmax(abs(v(vhv) - v(xdut.mid)))
-let mim_rail_bottom_v = vecmax(abs(v(xdut.mid)))
-let mim_divider_v = vecmax(abs(v(vhv) - v(xdut.xdiv.tap1)))
-let mim_divider_bottom_v = vecmax(abs(v(xdut.fb)))
-print mim_stage1_v mim_stage2_v mim_stage3_v mim_stage4_v mim_rail_top_v mim_rail_bottom_v mim_divider_v mim_divider_bottom_v
+let stress_from = t_ready
+source $ROOT/benches/stress.ctl
 .endc
 .end
