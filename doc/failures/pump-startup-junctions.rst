@@ -1,0 +1,46 @@
+Pump drain junctions forward-biased at start-up
+===============================================
+
+1. Failure
+----------
+
+startup now prints the largest drain to bulk forward bias of every pump
+switch from enable on. In ``signoff sim signoff/therapyboost.toml startup
+--corner tt`` (schematic, 100 uA, from the en-low rest state) the flying
+nodes rise up to 1.09 V above their PMOS n-wells, in every stage, within the
+first three clock edges after release (0.60 to 0.66 us). The budget is
+0.4 V. In regulation the same prints give 0.35 V (stage 1) to 0.48 V
+(stage 4) in ``signoff sim signoff/therapyboost.toml reg --corner tt --at
+iload=1e-4`` (schematic), where the pump_burst run of the first cut gave
+0.296 V at tt (runs/pump.toml pump_burst, which simulates a burst of the
+core alone) with the estimated wire loads that the drawn cells no longer
+carry.
+
+2. Cause
+--------
+
+At rest both flying nodes of a stage sit at its input and the n-wells about
+0.2 V lower. At the first edges the two flying nodes move apart by only
+about 1.1 V, because every stage output is drained into the next stage's
+flying capacitors at once. The n-well follower of each branch (M10, M12)
+has the other flying node on its gate and so sees less than its threshold,
+and the well is pulled up through the p+ drain junction itself for the
+first nanosecond of each edge.
+
+3. Attempts
+-----------
+
+The table below gives forward_drain_max_v from the start-up run (schematic,
+tt, 8 us).
+
+=============================================  =========
+Stage as tried                                 drain (V)
+=============================================  =========
+As designed (M9, M11 40 um, M10, M12 20 um)    1.094
+All four n-well ties 80 um                     1.089
+=============================================  =========
+
+Wider ties do not help, since the followers are off rather than weak. The
+budget stays open in signoff/pending with these figures. The first edges
+after release are the only case above 0.4 V on the schematic besides the
+stage 4 well in regulation.
