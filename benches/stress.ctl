@@ -26,7 +26,8 @@ print mim_rail_top_v mim_rail_bottom_v mim_divider_v mim_divider_bottom_v
 * Junction forward bias
 * ============================================================================
 * The p-well to deep n-well diode is in neither the schematic nor the
-* extraction, so it is judged here.
+* extraction, so it is judged here, with the source junctions of the deep
+* n-well selector.
 let skip = 100 * (time lt stress_from)
 set inputs  = ( vdd xdut.xcore.pump1 xdut.xcore.pump2 xdut.xcore.pump3 )
 set outputs = ( xdut.xcore.pump1 xdut.xcore.pump2 xdut.xcore.pump3 vhv )
@@ -35,7 +36,7 @@ let forward_drain_max_v = -100
 foreach stage 1 2 3 4
   set in  = $inputs[$stage]
   set out = $outputs[$stage]
-  let junction = vector(10)
+  let junction = vector(12)
   let junction[0] = vecmax(v(xdut.xcore.pwell{$stage}_a) - v($in) - skip)
   let junction[1] = vecmax(v(xdut.xcore.pwell{$stage}_a) - v(xdut.xcore.fly{$stage}_a) - skip)
   let junction[2] = vecmax(v(xdut.xcore.pwell{$stage}_b) - v($in) - skip)
@@ -46,8 +47,10 @@ foreach stage 1 2 3 4
   let junction[7] = vecmax(v($out) - v(xdut.xcore.nwell{$stage}_b) - skip)
   let junction[8] = vecmax(v(xdut.xcore.pwell{$stage}_a) - v(xdut.xcore.dnw{$stage}) - skip)
   let junction[9] = vecmax(v(xdut.xcore.pwell{$stage}_b) - v(xdut.xcore.dnw{$stage}) - skip)
+  let junction[10] = vecmax(v(xdut.xcore.nwell{$stage}_a) - v(xdut.xcore.dnw{$stage}) - skip)
+  let junction[11] = vecmax(v(xdut.xcore.nwell{$stage}_b) - v(xdut.xcore.dnw{$stage}) - skip)
   let drain_v = vecmax(junction[0,7])
-  let dnw_v   = vecmax(junction[8,9])
+  let dnw_v   = vecmax(junction[8,11])
   echo "forward_drain{$stage}_v = $&drain_v"
   echo "forward_dnw{$stage}_v = $&dnw_v"
   if drain_v > forward_drain_max_v

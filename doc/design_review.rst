@@ -217,3 +217,122 @@ the arming flop, and the start-up time.
      - minor
      - The datasheet uses the measured figure.
      - None.
+
+4. Review at the first landing
+==============================
+
+The landed schematic design was read as netlists and benches, its rows were
+rerun, and cases that the benches did not hold were simulated on a copy. The
+changed plan was then read once more by a reviewer who had no part in it.
+The findings and the runs that now cover them are below. No limit was eased,
+and main_typical was made stricter.
+
+.. list-table:: Findings at the first landing
+   :header-rows: 1
+   :widths: 5 38 9 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Run
+   * - R11
+     - tt, 10 mismatch samples of pulse: the charge spans 1.961 to
+       2.023 nC with a sigma of 1.14%, so mean +/- 3 sigma is 1.925 to
+       2.061 nC. The sink's mirror units had been shrunk for a settling
+       budget that the charge does not need.
+     - serious
+     - main_typical holds mean +/- 3 sigma of 10 samples at tt. The sink
+       is redesigned for a ratio sigma under 0.4% a sample, and an
+       edge-charge budget of 6 pC replaces the settling budget.
+     - main_typical in CI. Project row sink_ratio_sigma (40 samples at tt).
+       ``make pulse100`` for the datasheet.
+   * - R12
+     - ss, 1.62 V: the istim pin is the cascode gate at 1.37 V, leaving a
+       cascoded current DAC 0.25 V.
+     - moderate
+     - The pin sits at most vdd - 0.5 V at every corner.
+     - Project row istim_headroom (sink bench, every corner) and
+       ``make crossings``.
+   * - R13
+     - A pump that trips twice and then sags: rail_min_v was taken up to
+       the last trip, so the fall after it was not seen.
+     - moderate
+     - rail_min_v and rail_max_v are taken from ready to the end of the
+       run. Efficiency and supply current stay over whole trip cycles.
+     - reg in CI.
+   * - R14
+     - startup: vhv is near 0 V while the stage-1 p-wells reach vdd, so a
+       deep n-well on vhv is forward-biased by up to 1.98 V at start-up.
+     - serious
+     - Each deep n-well is held by a selector at the highest node of its
+       stage (section 5). A grounded guard ring separates the pump from
+       the clock driver.
+     - startup (CI) and ``make r4`` print the largest forward bias of every
+       p-well and selector junction to its deep n-well and of every drain
+       to its bulk.
+   * - R15
+     - With tb_pump_core extracted, .ic v(xdut.xcore.xstage1.fly_a) names a
+       node that the flat netlist calls xstage1_fly_a, so every
+       whole-macro run is voided.
+     - serious
+     - Flying nodes, wells and deep n-wells are nets of tb_pump_core and
+       ports of the stage, labelled in the top cell of the layout.
+     - reg, pulse and startup on the extracted core in CI.
+   * - R16
+     - ph and phb swapped on one stage only relabels the two branches, so
+       the planned fault is caught by nothing.
+     - serious
+     - The circuit faults are a dropped divider unit and the sink cascode
+       body on vss. A fault in the drawn core is patched into its layout
+       script.
+     - The faults check of ``signoff run``.
+
+5. Review of the deep n-well change
+===================================
+
+The deep n-well bias of each stage (changes to the plan, section 3) was
+reviewed by a reviewer who had only the specification, the plan and the
+change. The review worked its cases in single-stage ngspice runs of the
+stage netlist, with the kit's ps2dn and pw2dn diodes added at sizes
+estimated before the layout existed. It found the two faults below. The
+cases that held were the en-low rest state, a 100 us skip period at 0 uA
+(deep n-well droop under 91 mV at ff, 85 C), a heavy load, en falling
+mid-burst, voltage stress on stage 4 at open circuit (deep n-well at most
+10.4 V against 16.4 V breakdown, selector gate at most 1.33 V), the deep
+n-well's load on the output PMOS junctions, the p-well, deep n-well and
+substrate PNP, and the well spacing rules.
+
+.. list-table:: Findings of the review of the deep n-well change
+   :header-rows: 1
+   :widths: 5 38 9 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Run
+   * - D1
+     - Selector gated by the n-wells: once pumping, the two n-wells are at
+       most 0.84 V apart at ss, below the selector's threshold, so both
+       devices stay off and the deep n-well charges through their p+ source
+       junctions (1.10 V forward, 164 uA peak at ss from rest in the
+       review's stage run).
+     - serious
+     - Selector gates on the opposite flying nodes, which swing a full
+       phase apart, and W = 10 um. The review's stage run then gave 2.3 uA
+       peak and the deep n-well within 10 mV of the higher n-well.
+     - startup prints the selector source junctions with the p-wells
+       (forward_dnw, 0.25 V at ss, schematic).
+   * - D2
+     - The deep n-well node of the schematic has no junction or
+       capacitance, which hid D1 and makes the printed p-well figure
+       pessimistic at rest (0.455 V without the pw2dn diode against 0.26 V
+       with it, ss, single stage).
+     - moderate
+     - The extraction adds the deep n-well's capacitance. The kit's ps2dn
+       and pw2dn diodes are left out of the netlists, because pw2dn stalls
+       the whole-macro transient and the capacitance-only extraction has no
+       diode device for LVS to match. The review's stage runs with the
+       diodes bound the error.
+     - startup on the extracted core in CI.

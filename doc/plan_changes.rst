@@ -27,15 +27,18 @@ set by the resistors.
 ===================
 
 Each pump stage holds its own deep n-well at the higher of its two n-wells
-through a pair of cross-coupled g5v0d10v5 PMOS (W = 2 um, L = 0.5 um), whose
-n-well is the deep n-well's own ring. The n-wells are the dynamic bulks of
+through a pair of g5v0d10v5 PMOS (W = 10 um, L = 0.5 um), each passing one
+n-well with its gate on the opposite flying node, and whose n-well is the
+deep n-well's own ring. The n-wells are the dynamic bulks of
 the output PMOS, so each is the higher of a flying node and the stage
 output, and the deep n-well therefore sits at the highest node of its stage.
 The plan tied it to the stage output. From the en-low rest state the stage
 outputs fall to within a few hundred millivolts of ground at the first
 clock edges while the p-wells stay near vdd, and startup at tt (schematic)
 showed the p-wells 1.55 V above a deep n-well on the stage output. With the
-selector the largest forward bias in the same run is 0.25 V, against a
-budget of 0.4 V. The deep n-wells are nets of tb_pump_core (dnw1 to dnw4),
+selector the largest forward bias of a p-well or a selector source junction
+to the deep n-well is 0.25 V at tt and ss, against a budget of 0.4 V. The
+review of this change (design review, section 4) moved the selector gates
+from the n-wells to the flying nodes. The deep n-wells are nets of tb_pump_core (dnw1 to dnw4),
 labelled in its layout, and startup, reg and the re-enable run print the
 largest p-well to deep n-well forward bias of each stage.

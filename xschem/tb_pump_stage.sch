@@ -112,14 +112,14 @@ C {devices/lab_pin.sym} 0 730 0 0 {name=l56 lab=ph}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 700 0 0 {name=C2[21:0] model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 670 0 0 {name=l57 lab=fly_b}
 C {devices/lab_pin.sym} 700 730 0 0 {name=l58 lab=phb}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2600 200 0 0 {name=M13 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2600 200 0 0 {name=M13 L=0.5 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 2620 230 0 0 {name=l67 lab=dnw}
-C {devices/lab_pin.sym} 2580 200 0 0 {name=l68 lab=nwell_b}
+C {devices/lab_pin.sym} 2580 200 0 0 {name=l68 lab=fly_b}
 C {devices/lab_pin.sym} 2620 170 0 0 {name=l69 lab=nwell_a}
 C {devices/lab_pin.sym} 2620 200 0 0 {name=l70 lab=dnw}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2900 200 0 0 {name=M14 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2900 200 0 0 {name=M14 L=0.5 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 2920 230 0 0 {name=l71 lab=dnw}
-C {devices/lab_pin.sym} 2880 200 0 0 {name=l72 lab=nwell_a}
+C {devices/lab_pin.sym} 2880 200 0 0 {name=l72 lab=fly_a}
 C {devices/lab_pin.sym} 2920 170 0 0 {name=l73 lab=nwell_b}
 C {devices/lab_pin.sym} 2920 200 0 0 {name=l74 lab=dnw}
 T {Deep n-well selector} 2500 80 0 0 0.3 0.3 {}
@@ -127,4 +127,9 @@ T {M13, M14 hold the deep n-well at the higher of the two
 n-wells, the highest node of the stage, so no p-well in it is
 forward-biased from rest or through start-up. A well on the
 stage output was 1.55 V below its p-wells at the first edges.
-Their own n-well is the deep n-well's ring.} 2500 290 0 0 0.2 0.2 {}
+Their gates are on the flying nodes, which swing a full phase
+apart. Gated from the n-wells, which stay within 0.84 V of each
+other, both stayed off and the well charged through their source
+junctions. At 10 um the first edge drives 2.3 uA, not 113 uA,
+through those junctions at ss. Their own n-well is the deep
+n-well's ring.} 2500 290 0 0 0.2 0.2 {}
