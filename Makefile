@@ -14,13 +14,15 @@ COMMA      := ,
 LEAVES     := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(LEAVES:%=build/netlist/%.spice)
 LOGIC      := build/logic/tb_ctrl.spice
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT     := build/layout/tb_pump_core.gds
 BENCHES    := pulse reg startup trip sink biasstart
 RUNS       := r1 r2 r3 r4 r6 r7 r8 r9
 CROSSINGS  := ss_hot$(COMMA)ff_cold$(COMMA)ff_low$(COMMA)ss_passive$(COMMA)ff_passive
 
-.PHONY: all netlists logic check main crossings pulse100 $(BENCHES) $(RUNS) clean
+.PHONY: all netlists logic layout png check main crossings pulse100 $(BENCHES) $(RUNS) clean
 
-all: netlists logic
+all: netlists logic layout
 
 # ============================================================================
 # Leaf netlists
@@ -43,6 +45,24 @@ logic: $(LOGIC)
 $(LOGIC): rtl/tb_ctrl.sv scripts/synth_ctrl.tcl
 	@mkdir -p $(@D)
 	TMPDIR=/tmp yosys -q -l build/logic/synth.log -c scripts/synth_ctrl.tcl
+
+# ============================================================================
+# Layout of the pump core
+# ============================================================================
+layout: $(LAYOUT)
+
+# Magic exits 0 after a Tcl error, so the old GDS goes first and the new one
+# is tested.
+$(LAYOUT): layout/tb_pump_core.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tb_pump_core.tcl > $(@D)/magic.log 2>&1
+	@test -s $@
+
+png: doc/tb_pump_core_layout.png
+
+doc/tb_pump_core_layout.png: $(LAYOUT) scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py
 
 # ============================================================================
 # Benches, one corner

@@ -1,35 +1,52 @@
-Sink input pin above 1.0 V
-==========================
+Sink input pin too high for the current DAC
+===========================================
 
 1. Failure
 ----------
 
-The istim pin of tb_sink was planned to sit at about 0.5 to 1.0 V, which sets both the share
-of istim lost in the bench's 100 MOhm and the headroom left to the current DAC that drives
-the pin. It sits at 1.20 to 1.37 V. The table below gives istim_pin_v from the sink bench
-(``signoff sim -j 1 signoff/therapyboost.toml sink --corner tt,ss,ff``, schematic) and the
-current lost in the 100 MOhm at that voltage.
+The istim pin of tb_sink must sit at least 0.5 V below vdd at every corner,
+so that the cascoded PMOS current DAC that drives it keeps its headroom. In
+the earlier cell the pin was the cascode gate and sat at 1.20 to 1.37 V, which
+left the DAC 0.25 V at ss (1.62 V). The table below gives istim_pin_v from the
+sink bench of that cell (``signoff sim -j 1 signoff/therapyboost.toml sink
+--corner tt,ss,ff``, schematic).
 
 =====================  =======  =======  =======
 Figure                 tt       ss       ff
 =====================  =======  =======  =======
 istim_pin_v            1.287    1.370    1.196
-shunt loss (nA)        12.9     13.7     12.0
-shunt loss (%)         0.13     0.14     0.12
 =====================  =======  =======  =======
 
 2. Cause
 --------
 
-In the self-biased scheme the pin is the cascode gate, so it sits at input_drain plus the
-gate-source voltage of the nfet_g5v0d10v5 replica M2. With its body on its source that device
-still needs about 1.0 V at 10 uA (0.98 V at tt), and input_drain must stay near 0.3 V to keep the mirror
-units saturated. A wider replica only approaches the threshold, and it adds gate charge that
-slows turn-on.
+The pin sat at input_drain plus the gate-source voltage of the g5v0d10v5
+replica, about 1.0 V with its body on its source, and input_drain had to stay
+near 0.3 V to keep the mirror units saturated.
 
-3. Status
+3. Fix
+------
+
+The pin is now the mirror gate. The input current flows through the cascode
+replica Mcin into the input unit Min, whose gate is the pin, so the pin sits
+at the gate-source voltage of one mirror unit. The cascode gates are biased
+from vcb, which a replica branch fed with a pfet copy of the mirror current
+makes elsewhere in the cell, and vcb keeps the same 0.5 V from vdd. The table
+below gives ``signoff sim signoff/therapyboost.toml sink --corner C``
+(schematic) at elec = 3 V with the sink on.
+
+=====================  =======  =======  =======
+Figure                 tt       ss       ff
+=====================  =======  =======  =======
+istim_pin_v            0.674    0.701    0.636
+istim_headroom_v       1.126    0.919    1.344
+vcb_headroom_v         0.736    0.527    0.940
+=====================  =======  =======  =======
+
+The shunt loss in the bench's 100 MOhm is 6.4 to 7.0 nA (0.07%).
+
+4. Status
 ---------
 
-Unmet, best figure 1.20 V at ff. The loss in the shunt is 0.02 to 0.04% above the 0.1%
-allowed for it in the charge budget. A pin below 1.0 V needs the mirror gate as the input
-node and a cascode bias made elsewhere, which costs supply current and has not been tried.
+Fixed. vcb has the least margin, 27 mV at ss, with a sigma of 5 mV over 40
+mismatch samples at tt.
