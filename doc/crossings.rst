@@ -1,6 +1,6 @@
-==========================
+=============================
 TherapyBoost corner crossings
-==========================
+=============================
 
 1. Crossings
 ============
