@@ -95,7 +95,7 @@ endef
 
 r1: all
 	$(call start,r1)
-	$(call record,r1,sink,$(CONFIG) sink,tt$(COMMA)ss$(COMMA)ff)
+	$(call record,r1,sink,$(CONFIG) sink,tt$(COMMA)ss$(COMMA)ff,--samples 0)
 
 r2: all
 	$(call start,r2)
@@ -109,7 +109,7 @@ r3: all
 
 r4: all
 	$(call start,r4)
-	$(call record,r4,enable,$(REVIEW) reenable,ss$(COMMA)ff,--at iload=0$(COMMA)1e-4)
+	$(call record,r4,enable,$(REVIEW) reenable,tt$(COMMA)ss$(COMMA)ff,--at iload=0$(COMMA)1e-4)
 	$(call record,r4,bias,$(CONFIG) biasstart,ss$(COMMA)ff)
 
 r6: all
