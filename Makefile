@@ -16,13 +16,14 @@ NETLISTS   := $(LEAVES:%=build/netlist/%.spice)
 LOGIC      := build/logic/tb_ctrl.spice
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT     := build/layout/tb_pump_core.gds
+EXTRACTED  := build/extracted/tb_pump_core_merged.spice
 BENCHES    := pulse reg startup trip sink biasstart
 RUNS       := r1 r2 r3 r4 r6 r7 r8 r9
 CROSSINGS  := ss_hot$(COMMA)ff_cold$(COMMA)ff_low$(COMMA)ss_passive$(COMMA)ff_passive
 
-.PHONY: all netlists logic layout png check main crossings pulse100 $(BENCHES) $(RUNS) clean
+.PHONY: all netlists logic layout extracted png test check main crossings pulse100 $(BENCHES) $(RUNS) clean
 
-all: netlists logic layout
+all: netlists logic layout extracted
 
 # ============================================================================
 # Leaf netlists
@@ -58,6 +59,13 @@ $(LAYOUT): layout/tb_pump_core.tcl
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tb_pump_core.tcl > $(@D)/magic.log 2>&1
 	@test -s $@
+
+# Magic's flat extraction, with its parallel fingers merged for simulation
+extracted: $(EXTRACTED)
+
+$(EXTRACTED): $(LAYOUT) $(NETLISTS) spice/tb_pump_core.spice scripts/merge_fingers.tcl
+	signoff extract signoff/tb_pump_core.toml tb_pump_core
+	tclsh scripts/merge_fingers.tcl build/extracted/tb_pump_core.spice $@
 
 png: doc/tb_pump_core_layout.png
 
@@ -153,9 +161,15 @@ crossings: all
 	$(call record,crossings,ctrl_gate,runs/crossings.toml ctrl_gate,$(CROSSINGS),--samples 0)
 
 # ============================================================================
+# Tests of the project's own scripts
+# ============================================================================
+test:
+	@bash tests/merge_fingers.sh
+
+# ============================================================================
 # Sign-off
 # ============================================================================
-check: all
+check: all test
 	@status=0; \
 	for config in $(CONFIGS); do \
 	    signoff run $$config || status=1; \

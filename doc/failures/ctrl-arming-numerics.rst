@@ -17,15 +17,17 @@ kept its 0, so sink_on stayed low. The other nine samples gave 1.987 to
 At the clock edge the master node of the kit's dfrtp_1 is joined to an
 internal keeper node that was left at 1.9 V when the master last held a 1.
 In the failing run that charge sharing and the master's regeneration fell
-inside one 0.2 ns time step at ngspice's default reltol of 1e-3, and the
-master flipped. The same sample deck, run with reltol = 1e-4 or with a
-largest step of 50 ps, captured the 1 with the master node rising only
-48 mV and 68 mV. The flip-flop alone, over 28 mismatch seeds with the same
-edges, rose at most 53 mV and never failed.
+inside one 0.2 ns time step of the trapezoidal rule, and the master flipped.
+The same sample deck captured the 1 with reltol = 1e-4 (master node rising
+48 mV), with a largest step of 50 ps (68 mV) and with Gear integration at
+the default tolerances (26 mV). The flip-flop alone, over 28 mismatch seeds
+with the same edges, rose at most 53 mV and never failed. All of these runs
+were made on the sample's own deck outside signoff, with signoff's
+start-up settings.
 
 3. Fix
 ------
 
 Every configuration that simulates the logic at transistor level sets
-``reltol=1e-4`` in its [spice] options. The whole-macro runs take about 1.8
-times as long (a 6 us pulse run went from 16 s to 29 s).
+``method=gear`` in its [spice] options. A 6 us run of the sample deck took
+19 s against 16 s with the trapezoidal rule and 29 s with reltol = 1e-4.
