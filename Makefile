@@ -21,7 +21,7 @@ BENCHES    := pulse reg startup trip sink biasstart
 RUNS       := r1 r2 r3 r4 r6 r7 r8 r9
 CROSSINGS  := ss_hot$(COMMA)ff_cold$(COMMA)ff_low$(COMMA)ss_passive$(COMMA)ff_passive
 
-.PHONY: all netlists logic layout extracted png test check main crossings pulse100 $(BENCHES) $(RUNS) clean
+.PHONY: all netlists logic layout extracted png test check main crossings pulse100 schematic $(BENCHES) $(RUNS) clean
 
 all: netlists logic layout extracted
 
@@ -138,6 +138,17 @@ r8: all
 r9: all
 	$(call start,r9)
 	$(call record,r9,burst,runs/pump.toml pump_burst,tt$(COMMA)ff)
+
+# ============================================================================
+# Whole-macro rows on the schematic core
+# ============================================================================
+# CI judges these rows on the drawn core. This run keeps the schematic
+# figures beside them.
+schematic: all
+	$(call start,schematic)
+	$(call record,schematic,pulse,$(CONFIG) pulse,tt$(COMMA)ss$(COMMA)ff,--schematic)
+	$(call record,schematic,reg,$(CONFIG) reg,tt$(COMMA)ss$(COMMA)ff,--schematic)
+	$(call record,schematic,startup,$(CONFIG) startup,tt$(COMMA)ss$(COMMA)ff,--schematic)
 
 # ============================================================================
 # Charge over 100 mismatch samples

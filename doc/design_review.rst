@@ -323,14 +323,16 @@ substrate PNP, and the well spacing rules.
        phase apart, and W = 10 um. The review's stage run then gave 2.3 uA
        peak and the deep n-well within 10 mV of the higher n-well.
      - startup prints the selector source junctions with the p-wells
-       (forward_dnw, 0.25 V at ss, schematic).
+       (forward_dnw, 0.25 V at ss on the schematic, 0.57 to 0.71 V on the
+       extracted core at the first edge, open in signoff/pending).
    * - D2
      - The deep n-well node of the schematic has no junction or
        capacitance, which hid D1 and makes the printed p-well figure
        pessimistic at rest (0.455 V without the pw2dn diode against 0.26 V
        with it, ss, single stage).
      - moderate
-     - The extraction adds the deep n-well's capacitance. The kit's ps2dn
+     - The extraction adds the deep n-well's capacitance (117 fF to the
+       substrate and 32 fF to each p-well a stage). The kit's ps2dn
        and pw2dn diodes are left out of the netlists, because pw2dn stalls
        the whole-macro transient and the capacitance-only extraction has no
        diode device for LVS to match. The review's stage runs with the

@@ -40,7 +40,34 @@ As designed (M9, M11 40 um, M10, M12 20 um)    1.094
 All four n-well ties 80 um                     1.089
 =============================================  =========
 
-Wider ties do not help, since the followers are off rather than weak. The
-budget stays open in signoff/pending with these figures. The first edges
-after release are the only case above 0.4 V on the schematic besides the
-stage 4 well in regulation.
+Wider ties do not help, since the followers are off rather than weak.
+
+4. On the drawn core
+--------------------
+
+With tb_pump_core extracted, the startup runs of ``signoff run
+signoff/therapyboost.toml`` give 1.04 V (tt), 1.05 V (ss) and 0.97 V (ff)
+for the drain junctions, again at the first edges only. In regulation the
+reg runs of the same sign-off stay at or under 0.48 V (0.37 to 0.39 V at tt
+and ss, 0.46 to 0.48 V at ff).
+
+The same start-up runs show the deep n-well selectors' own source junctions
+forward-biased by 0.68 V (tt), 0.57 V (ss) and 0.71 V (ff) for about 2 ns at
+the first edge, while the p-wells stay within 0.24 V of the deep n-well. The
+extraction adds about 0.18 pF to each deep n-well (117 fF to the substrate
+and 32 fF to each p-well), and the 10 um selector does not charge it within
+the edge. Widening the selector was tried on the tt start-up deck by
+multiplying the extracted selector (simulation only, not drawn).
+
+===============================================  =========
+Selector in the extracted core, startup at tt    dnw (V)
+===============================================  =========
+W = 10 um, as drawn                              0.678
+W = 40 um                                        0.412
+W = 80 um                                        0.297
+===============================================  =========
+
+A selector of 80 um does not fit the centre strip of the drawn deep n-well
+ring, and the drain junctions of the same edges stay near 1.04 V whatever
+the selector, so the layout keeps 10 um for now. Both figures stay open in
+signoff/pending under the start-up junction budget.
