@@ -68,7 +68,10 @@ part of the core, so both columns are the same run.
 
 main_typical is mean - 3 sigma to mean + 3 sigma of 10 mismatch samples at
 tt. For the schematic these were taken from the tt samples recorded in
-doc/runs/schematic.txt. The verdict of `make check` is SIGNOFF OPEN: every
+doc/runs/schematic.txt. Over 100 mismatch samples at tt (`make pulse100`,
+drawn core, doc/runs/pulse100.txt) the charge spans 1.987 to 2.015 nC with
+a sigma of 0.0046 nC (0.23%), and mean - 3 sigma to mean + 3 sigma is
+1.986 to 2.014 nC. The verdict of `make check` is SIGNOFF OPEN: every
 failing row is on the pending list, signoff/pending, so the macro is not
 signed off. The two circuit faults (tests/faults/divider_unit.patch and
 sink_body.patch) are caught by the faults check of that run.
