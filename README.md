@@ -125,7 +125,11 @@ SystemVerilog, the layout of the pump core and its extraction, tests the
 project's finger merge, runs `signoff run` on each configuration in
 signoff/, and prints signoff/pending. One bench at one corner runs with
 `make pulse CORNER=ss` (likewise reg, startup, trip, sink and biasstart).
-Longer runs are make targets whose records go to doc/runs/:
+`bash .ci/run` on a fresh clone of main (commit 95568e2) with the shared
+folder beside it, an empty HOME and CI=true exited 0 in 615 s of wall time
+on 8 cores, against an aim of 30 minutes. Its longest single simulation was
+a reg run at ff and 0 uA, 183 s. Longer runs are make targets whose records
+go to doc/runs/:
 
 | Target          | Run                                                        |
 |-----------------|------------------------------------------------------------|
