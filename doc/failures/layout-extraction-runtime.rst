@@ -30,8 +30,10 @@ capacitor of the extraction (scripts/merge_fingers.tcl). The whole-macro
 configurations name that netlist as the core's ``extracted`` view, so
 signoff checks that it matches the schematic (84 instances, 252 devices
 after merging). The pump_core bench on the merged netlist gave the same
-clamp current as on Magic's own (0.4503 mA at ss, 0.6979 mA at ff), in 29 s
-against 391 s. The pulse run above took 111 s. signoff/tb_pump_core.toml
+clamp current as on Magic's own (0.4503 mA at ss, 0.6979 mA at ff, extracted),
+in 29 s against 391 s (the spec check of ``signoff run
+signoff/tb_pump_core.toml``, run once with each netlist as the core's
+extracted view). The pulse run above took 111 s on the merged netlist. signoff/tb_pump_core.toml
 still signs off the core on Magic's extraction itself.
 
 Fingers that share one instance share one mismatch draw. No row depends on

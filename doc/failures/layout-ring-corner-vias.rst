@@ -5,7 +5,7 @@ Guard-ring vias meeting in the ring corners
 ----------
 
 The first build of tb_pump_core failed DRC at the corners of device guard
-rings. The table below gives the violations of each deck.
+rings (``signoff run signoff/tb_pump_core.toml --only drc``, layout). The table below gives the violations of each deck.
 
 ==========  =======================  ==========
 Deck        Rule                     Violations

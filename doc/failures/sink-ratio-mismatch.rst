@@ -63,4 +63,9 @@ gives 1.987 to 2.007 nC in nine samples and 2.000 nC without mismatch. In
 sample 1 no pulse is delivered, because the armed flop of tb_ctrl (a
 sky130_fd_sc_hd__dfrtp_1) does not take ready at the stim edge and sink_on
 stays low, so main_typical is not met. That was found by probing the sample's
-own deck, and it lies outside tb_sink.
+own deck, and it lies outside tb_sink. The flip-flop's wrong value was a
+numerical artifact of the trapezoidal rule, fixed by Gear integration (note
+"Arming flip-flop taking a wrong value in simulation"). With it, the same 10
+samples on the drawn core in ``signoff run signoff/therapyboost.toml`` give
+1.994 to 2.006 nC, mean +/- 3 sigma 1.987 to 2.014 nC, and main_typical is
+met.
