@@ -51,7 +51,7 @@ let offset_mv          = (rise - 1.2)*1000
 let hysteresis_rail_mv = 5*(rise - fall)*1000
 let supply_low         = low_comp + low_bias
 let supply_high        = high_comp + high_bias
-let supply_ua          = 1e6*(supply_low > supply_high ? supply_low : supply_high)
+let supply_ua          = 1e6*(supply_low gt supply_high ? supply_low : supply_high)
 echo "offset_mv = $&offset_mv"
 echo "hysteresis_rail_mv = $&hysteresis_rail_mv"
 echo "supply_ua = $&supply_ua"

@@ -19,7 +19,9 @@ vtest    test_src  0         {vdd}
 .include bench_load.inc
 .include stress.inc
 
-.tran 5n 30u
+* At a 5 ns step limit the sequencer's flops took a neighbour's new value
+* during the shift-out, so this bench steps at 1 ns at most.
+.tran 1n 18u
 
 .control
 save v(vhv) v(en) v(ready) v(pass) v(done) v(sout) i(vload)
@@ -28,15 +30,35 @@ run
 meas tran t_en    when v(en)=0.9    rise=1
 meas tran t_5v7   when v(vhv)=5.7   rise=1
 meas tran t_ready when v(ready)=0.9 rise=1
+meas tran t_done  when v(done)=0.9  rise=1
 meas tran rest_v  find v(vhv) at=$&t_en
-meas tran peak_v  max  v(vhv) from=$&t_ready to=30u
+meas tran peak_v  max  v(vhv) from=$&t_ready to=18u
 let t_5v7_us  = (t_5v7 - t_en) * 1e6
 let ready_us  = (t_ready - t_en) * 1e6
-let pass      = v(pass)[length(v(pass)) - 1] > 0.9
-let done      = v(done)[length(v(done)) - 1] > 0.9
-print t_5v7_us ready_us rest_v peak_v pass done
+let pass_high = v(pass)[length(v(pass)) - 1] gt 0.9
+let done_high = v(done)[length(v(done)) - 1] gt 0.9
+print t_5v7_us ready_us rest_v peak_v
+echo "pass = $&pass_high"
+echo "done = $&done_high"
+
+* count as a tester reads it, on the falling clock edges after done
+let count = 0
+let bit = 0
+while bit < 8
+  let t_bit = t_done + 150e-9 + bit * 100e-9
+  meas tran sout_bit find v(sout) at=$&t_bit
+  let count = 2 * count + (sout_bit gt 0.9)
+  let bit = bit + 1
+end
+let done_us     = (t_done - t_en) * 1e6
+let done_cycles = floor((t_done - t_en) / 100e-9 + 0.5)
+print done_us done_cycles count
 
 let stress_from = 0
 source $ROOT/benches/stress.ctl
+
+* curves for the datasheet, on the print step
+linearize v(vhv) v(ready) v(done)
+wrdata startup_curve.dat v(vhv) v(ready) v(done)
 .endc
 .end

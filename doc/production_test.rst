@@ -70,8 +70,73 @@ case.
      - low
      - at 255
 
-3. Status
-=========
+3. Implementation
+=================
 
-The sequencer is not built yet. sout, pass and done are driven low by
-tb_ctrl until it is, and the row test_pass stays on the pending list.
+The sequencer is part of tb_ctrl (rtl/tb_ctrl.sv). Its registers are listed
+in the table below. Every register is cleared while en is low.
+
+.. list-table:: Sequencer registers
+   :header-rows: 1
+
+   * - Register
+     - Bits
+     - Clock
+     - Function
+   * - en_sync
+     - 3
+     - clk
+     - en synchroniser, releases the count
+   * - test_sync
+     - 2
+     - clk
+     - test synchroniser
+   * - test_mode
+     - 1
+     - clk
+     - test captured on the third rising edge after en, then held
+   * - count
+     - 8
+     - gated
+     - cycle count, then the shift register of the serial word
+   * - sampled
+     - 1
+     - gated
+     - a settled sample has been taken, so a trip now counts as a pass
+   * - done, pass
+     - 2
+     - gated
+     - test outcome
+   * - shifting
+     - 1
+     - gated
+     - shift-out started, enables sout
+
+The gated clock comes from a second kit latch gate (sky130_fd_sc_hd__dlclkp_1)
+enabled by test_mode. The count increments on every gated edge from the
+fourth rising edge after en, so the count is the number of rising clock
+edges from en to the edge that raises done, less four. The shift copies the
+LSB into the vacated bit, and sout is count[7] once shifting is set, so
+sout holds the LSB after seven shifts with no bit counter.
+
+4. Verification
+===============
+
+The logic bench (benches/logic_bench.sv, run by the bench ``logic``) holds
+a case for each row of the table in section 2, the late and dead bias of
+R10, the three C1 cases, the C4 and C7 cases, en falling mid-count and
+mid-shift, the stim arming cases of R7, and the model cases for a healthy
+part, the 1 mA load and the retests. The R5 retest 50 us after a first
+test does not end in FAIL, because in those 50 us the rail decays about
+0.2 V through the divider, below the falling trip, and the pump refills it
+in a few cycles. That case stays in the bench as a listed miss
+(tests/cases/logic_misses.txt). The hazard is covered by the 7.5 ms rule of
+section 1 and by the tester's count window of 30 to 130. A retest on a
+rail still 20 mV above the rising trip ends at the first settled sample
+with pass low (case r5_retest_charged_model). The reset test
+(benches/logic_reset.sv) runs on the RTL and on the synthesised gate
+netlist and fails on any unknown or floating output.
+
+On transistors, startup runs the test at 100 uA at every corner and prints
+pass, done, the count read from sout on falling edges, and done_cycles,
+the clock cycles from en to done.
