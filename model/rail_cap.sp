@@ -1,0 +1,34 @@
+rail_cap
+* ----------------------------------------------------------------------------
+* rail_cap.sp   capacitance at vhv with the pump idle
+* ----------------------------------------------------------------------------
+.include ../benches/macro_bench.inc
+
+* ============================================================================
+* Inputs and rail
+* ============================================================================
+* With en low the pump stands still, as it does between bursts. The rail is
+* held at 6.0 V, its idle current read at the operating point and its
+* capacitance from the current at 1 MHz, where the pump's own stages, behind
+* their idle switches, no longer add to it (they do at 10 kHz).
+ven      en_src    0         0
+vstim    stim_src  0         0
+vtest    test_src  0         0
+vrail    vhv       0         dc 6.0 ac 1
+
+* ============================================================================
+* Runs and figures
+* ============================================================================
+.control
+op
+let rail_idle_ua = -1e6*i(vrail)
+echo "rail_idle_ua = $&rail_idle_ua"
+
+ac dec 2 10k 1meg
+let rail_cap = -imag(i(vrail))/(2*pi*frequency)
+let rail_pf          = 1e12*rail_cap[4]
+let rail_10khz_pf    = 1e12*rail_cap[0]
+echo "rail_pf = $&rail_pf"
+echo "rail_10khz_pf = $&rail_10khz_pf"
+.endc
+.end
