@@ -47,5 +47,9 @@ let tail_pc       = tail * 1e12
 let i_mid_ua      = i_mid * 1e6
 let ready_us      = t_ready * 1e6
 print charge_nc tail_pc i_mid_ua vhv_start elec_min pin_v shunt_na ready_us
+
+* curves for the datasheet, on the print step
+linearize v(vhv) v(elec) i(vmeas)
+wrdata pulse_curve.dat v(vhv) v(elec) i(vmeas)
 .endc
 .end

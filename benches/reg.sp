@@ -52,5 +52,9 @@ end
 
 let stress_from = t_ready
 source $ROOT/benches/stress.ctl
+
+* curves for the datasheet, on the print step
+linearize v(vhv) v(xdut.cmp)
+wrdata reg_curve.dat v(vhv) v(xdut.cmp)
 .endc
 .end

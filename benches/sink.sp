@@ -33,7 +33,7 @@ save i(velec) v(vdd) v(istim) v(xdut.vcb) v(xdut.input_drain) v(xdut.output_drai
 + @m.xdut.xmcas9.msky130_fd_pr__nfet_g5v0d10v5[isub] @m.xdut.xmcas10.msky130_fd_pr__nfet_g5v0d10v5[isub]
 + @m.xdut.xmcas1.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xdut.xmcas1.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
 + @m.xdut.xmout1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmout1.msky130_fd_pr__nfet_01v8[vdsat]
-dc velec 0.7 5.6 0.01
+dc velec 0.1 5.6 0.01
 
 * Sink current, and impact-ionisation current (isub) of the ten cascode units
 let sink_ua  = -i(velec)*1e6
@@ -62,6 +62,8 @@ meas dc sat_mirror  find margin_mirror_mv  at=0.8
 meas dc pin_3v0     find v(istim)          at=3.0
 meas dc vcb_3v0     find v(xdut.vcb)       at=3.0
 meas dc vdd_3v0     find v(vdd)            at=3.0
+let knee_level = i_3v0*0.99
+meas dc knee_1pct   when sink_ua=$&knee_level rise=1
 
 * Mirror ratio against the current that reaches the pin (istim less the shunt)
 let input_ua        = 10 - pin_3v0/100e6*1e6
@@ -85,6 +87,7 @@ let sat_mirror_mv     = sat_mirror
 let istim_pin_v       = pin_3v0
 let istim_headroom_v  = vdd_3v0 - pin_3v0
 let vcb_headroom_v    = vdd_3v0 - vcb_3v0
+let compliance_1pct_v = knee_1pct
 echo "variation_pct = $&variation_pct"
 echo "ratio_error_pct = $&ratio_error_pct"
 echo "i_0v8_ua = $&i_0v8_ua"
@@ -102,6 +105,8 @@ echo "sat_mirror_mv = $&sat_mirror_mv"
 echo "istim_pin_v = $&istim_pin_v"
 echo "istim_headroom_v = $&istim_headroom_v"
 echo "vcb_headroom_v = $&vcb_headroom_v"
+echo "compliance_1pct_v = $&compliance_1pct_v"
+wrdata sink_curve.dat sink_ua
 
 * On low: no current from elec over the whole sweep beyond leakage
 alter von dc = 0
