@@ -59,14 +59,18 @@ names the run that covers the finding. Results of those runs are in
      - serious
      - done at the first trip or at 255. pass only for a trip below 255. A
        first sample reading "stop" ends the test with FAIL.
-     - Logic bench cases (comes with the sequencer).
+     - Logic bench (bench ``logic``): r5_no_trip, r5_trip_at_cycle_100,
+       table_rail_charged and r5_retest_charged_model. The model retest
+       50 us after a test (r5_retest_model) is a listed miss, see
+       doc/review_runs.rst section 2.10.
    * - R6
      - About 25 whole-macro transients at 5 to 10 CPU seconds a simulated
        microsecond do not fit 30 minutes of CI.
      - serious
      - reg and pulse start from a preset state near regulation. The
-       sequencer is clock-gated while test is low. The benches carry
-       measured ``minutes``.
+       sequencer is clock-gated while test is low, which saves power but
+       no simulation time (doc/failures/ctrl-simulation-time.rst). The
+       benches carry measured ``minutes``.
      - ``make r6``: one reg run at 0 uA at ss, timed. CI wall time recorded.
    * - R7
      - A stim that rises with en or before it draws current from a rail that
@@ -117,8 +121,8 @@ the sequencer is not built yet.
      - The sequencer's counter is released by the synchronised en alone,
        so it counts and saturates without bias_ok. A comparator trip is
        accepted only after bias_ok and the two-clock release.
-     - Logic bench cases with a late and a dead bias_ok (come with the
-       sequencer, listed as pending).
+     - Logic bench: table_late_bias_trip80, table_late_bias_trip30,
+       table_dead_bias_direct and table_dead_bias_model.
 
 3. Review of the changed plan
 =============================
@@ -151,9 +155,8 @@ the arming flop, and the start-up time.
      - Fixed in tb_ctrl. ready (and later the sequencer's trip) accepts cmp
        only from a release stage two clocks after the pump's own release,
        so the first trusted sample is at least 200 ns after bias_ok.
-     - startup and pulse print the time of ready. Logic bench cases with cmp
-       leaving "stop" 0, 50 and 150 ns after bias_ok come with the logic
-       bench.
+     - startup and pulse print the time of ready. Logic bench cases
+       c1_stop_leaves_0ns, 50ns and 150ns.
    * - C2
      - The ladder was graded for 0.39 pF of string capacitance a unit,
        while the failure note quoted 0.67 pF (an arithmetic slip, since
@@ -181,14 +184,15 @@ the arming flop, and the start-up time.
      - moderate
      - Sequencer rule: test is synchronised and captured once at release,
        and is read only while en is low.
-     - Logic bench (pending with the sequencer).
+     - Logic bench: the four c4 cases.
    * - C5
      - A retest soon after en falls finds the rail between 5.6 and 6.2 V
        (time constant 1.5 ms), so the count measures the ripple phase, not
        the pump.
      - moderate
      - Sequencer rule: en must be low for at least 7.5 ms before a test.
-     - Logic bench and model retest (pending).
+     - Logic bench and the model bench's retest (retest_pass), both of
+       which show the short count.
    * - C6
      - The expected count of 60 to 100 cycles does not fit the plan's own
        start-up numbers, which give about 30 to 130, and an 18 us bias
@@ -196,14 +200,14 @@ the arming flop, and the start-up time.
      - minor
      - Expected window restated as 30 to 130 cycles. A slow bias is screened
        by the tester's own count limit.
-     - Logic bench and startup count (pending).
+     - Logic bench (table_healthy_model) and the count printed by startup.
    * - C7
      - The shift-out boundary is not defined, so a tester can read the word
        one bit late.
      - minor
      - Sequencer rule: the MSB is on sout at the first rising edge after
        done, sout is low before done and holds the LSB after it.
-     - Logic bench (pending).
+     - Logic bench: c7_shift_framing.
    * - C8
      - cmp goes straight into the latch gate, which can go metastable when
        cmp changes within its setup window, and give one runt clock pulse.

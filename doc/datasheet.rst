@@ -1,0 +1,397 @@
+==========================================
+TherapyBoost boost and stimulation macro
+==========================================
+
+1. Description
+==============
+
+TherapyBoost is a SKY130 hard macro for a visual intracortical stimulator.
+A four-stage cross-coupled charge pump raises a 1.62 to 1.98 V supply to a
+regulated 6.0 V compliance rail (vhv) with 500 pF on chip. A cascode
+current-mirror sink draws 100 uA, 20 us cathodic pulses from that rail
+through a cortical microelectrode, which drops about 4.5 V in a full-scale
+pulse.
+
+The rail is regulated by skipping pump cycles. A res_high_po divider feeds
+a continuous-time comparator against the 1.20 V reference, and a latch
+clock gate stops the 10 MHz pump clock within half a cycle. The
+comparator's hysteresis lowers only the falling threshold, so the rising
+trip is 5 x vref plus the input offset at every corner, with no trim. A
+production-test sequencer counts the clock cycles from enable to the first
+trip and shifts the count out serially.
+
+The block diagram is shown below.
+
+::
+
+    vdd                                                                  vhv (6.0 V rail)
+     |                                                                     |
+    clk   +---------+  ckg  +-----------+  ph, phb  +---------------+      |    +----------+
+    ----->| tb_ctrl |------>| tb_clkdrv |==========>| 4 x           |------+----| 500 pF   |
+    en -->| (logic) |       +-----------+           | tb_pump_stage |      |    | MIM x2   |
+    test->|         |       \___________ tb_pump_core ______________/      |    | in series|
+    stim->|         |<--cmp--+---------+  fb  +------------+                |    +----------+
+    ready<|         |        | tb_comp |<-----| tb_divider |----------------+
+    sout< |         |<-+     +---------+      +------------+                |
+    pass< |         |  |  vref ---^  ^ nbias                          electrode
+    done< +---------+  |             |                                      |
+             | sink_on  +- bias_ok - tb_bias <- en                          |
+             +------------------------------> tb_sink <- istim ----------- elec
+
+2. Ports
+========
+
+The macro is the SPICE subcircuit ``therapyboost`` with its ports in the
+order of the table below.
+
+.. list-table:: Ports
+   :header-rows: 1
+   :widths: 10 12 20 58
+
+   * - Port
+     - Direction
+     - Level
+     - Function
+   * - vdd
+     - supply
+     - 1.62 to 1.98 V
+     - the only supply
+   * - vss
+     - ground
+     - 0 V
+     - ground and substrate
+   * - en
+     - input
+     - 1.8 V logic
+     - high runs bias, comparator and pump, low resets the logic
+   * - clk
+     - input
+     - 1.8 V logic
+     - 10 MHz clock
+   * - vref
+     - input
+     - 1.20 V
+     - reference, gate load only
+   * - istim
+     - input
+     - 10 uA into the pin
+     - sink reference current, mirrored x10
+   * - stim
+     - input
+     - 1.8 V logic
+     - a rising edge while ready starts a pulse, which lasts while stim is
+       high
+   * - test
+     - input
+     - 1.8 V logic
+     - production test mode, captured at enable
+   * - vhv
+     - output
+     - 6.0 V
+     - regulated rail, the electrode's return
+   * - elec
+     - output
+     - 0.8 to 6.6 V
+     - sink output to the electrode
+   * - ready
+     - output
+     - 1.8 V logic
+     - the rail has reached its trip since en rose
+   * - sout
+     - output
+     - 1.8 V logic
+     - serial count, MSB first
+   * - pass
+     - output
+     - 1.8 V logic
+     - production test passed (count below 255)
+   * - done
+     - output
+     - 1.8 V logic
+     - production test ended
+
+3. Operation
+============
+
+3.1 Regulation
+--------------
+
+With en high and the clock running, the bias starts and raises bias_ok.
+The logic releases the pump two clock cycles after both en and bias_ok are
+high, and the pump then runs under the comparator's control from its first
+cycle, so a rail still charged from an earlier run is not pumped past its
+trip. When the rail reaches the rising trip, cmp goes high and the clock
+gate closes at the next low clock phase. It reopens when the rail falls
+below the falling trip, about 60 mV lower at the rail. The pump therefore
+runs in bursts, and the ripple is the hysteresis plus the overshoot of one
+gate latency. Above about 0.5 mA of load at ss the rail leaves regulation,
+and it recovers when the load falls.
+
+3.2 Stimulation
+---------------
+
+ready rises at the first trip after en. A pulse starts on a rising edge of
+stim while ready is high, and the sink then draws ten times the istim
+current from elec for as long as stim stays high. A stim that is already
+high when ready rises is ignored until its next rising edge, so a pulse is
+delivered whole or not at all. en falling during a pulse ends it. When stim
+falls the electrode's double layer relaxes through its own 50 kOhm.
+
+3.3 Enable
+----------
+
+With en low, ph is held low and phb high, the bias and comparator are off,
+the logic is held in reset and the sink is off. The rail decays through the
+divider with a time constant of about 1.5 ms.
+
+3.4 Production test
+-------------------
+
+With test high at enable, the sequencer counts clock cycles from the
+synchronised rising edge of en and saturates at 255. A comparator trip is
+accepted from the second clock after the pump's release. done rises at the
+first accepted trip or at 255, and pass is high only for a trip accepted
+below 255. A trip already present at the first accepted sample means that
+the rail was charged before the test, so the test ends there with pass
+low. After done the count is shifted out on sout, MSB first, one bit on
+each rising clock edge, and the tester samples it on falling edges. sout
+holds the LSB afterwards. en must have been low for at least 7.5 ms before
+a test. A healthy part reads 30 to 130 at 100 uA. The count is the number
+of rising clock edges from en to the edge that raises done, less four.
+test is captured once at enable, so a change of test while en is high
+waits for the next enable.
+
+4. Electrical characteristics
+=============================
+
+The table below gives every row of the specification and the project's
+own rows, with the worst figure over the three locked corners. tt is
+1.8 V and 27 C, ss is 1.62 V and 0 C with resistors and capacitors high,
+and ff is 1.98 V and 85 C with resistors and capacitors low. Source marks
+each figure as extracted (the whole macro with the pump core from its
+layout extraction and the other blocks from their schematics), schematic
+(a block bench on schematic netlists) or model (the real-number model with
+its parameters from block runs). Unless stated, the run is ``make check``
+(``signoff run signoff/therapyboost.toml``) of the CI run of commit 0bf2bdc.
+
+.. list-table:: Electrical characteristics
+   :header-rows: 1
+   :widths: 16 34 20 16 14
+
+   * - Row
+     - Parameter
+     - Figure (worst where)
+     - Limit
+     - Source
+   * - main_typical
+     - charge of one 20 us full-scale pulse, typical corner, mean +/- 3 sigma of 10 mismatch samples
+     - 1.9849 to 2.017 nC (worst 2.017 at tt, 3sigma of 10 samples)
+     - at least 1.94, at most 2.06 nC
+     - extracted
+   * - main_corners
+     - charge of one 20 us full-scale pulse, every corner
+     - 2 to 2.0009 nC (worst 2.0009 at ff)
+     - at least 1.94, at most 2.06 nC
+     - extracted
+   * - rail_min
+     - lowest rail in regulation, 0 and 100 uA load
+     - 5.9112 to 5.9493 V (worst 5.9112 at ff iload=0.0001)
+     - at least 5.7 V
+     - extracted
+   * - rail_max
+     - highest rail in regulation, 0 and 100 uA load
+     - 6.0263 to 6.0813 V (worst 6.0813 at ff iload=0)
+     - at most 6.6 V
+     - extracted
+   * - ripple
+     - rail ripple peak to peak at 100 uA
+     - 111.53 to 166.06 mV (worst 166.06 at ff iload=0.0001)
+     - at most 400 mV
+     - extracted
+   * - efficiency
+     - rail power over all supply power at 100 uA
+     - 50.547 to 65.287 % (worst 50.547 at ff iload=0.0001)
+     - at least 35 %
+     - extracted
+   * - supply_current
+     - all supply current at 100 uA load
+     - 0.55977 mA (worst 0.55977 at tt iload=0.0001)
+     - at most 1.2 mA
+     - extracted
+   * - startup
+     - time from enable until the rail reaches 5.7 V at 100 uA
+     - 4.3516 to 9.8647 us (worst 9.8647 at ss)
+     - at most 20 us
+     - extracted
+   * - trip_mismatch
+     - rising trip referred to the rail, 20 mismatch samples, slow corner at 1.62 V, 0 and 85 C
+     - 5.991 to 6.0149 V (worst 6.0149 at ss temp=85 vdd=1.62 sample 11)
+     - at least 5.85, at most 6.15 V
+     - schematic
+   * - sink_flatness
+     - full-scale sink current change as its output swings from 0.8 to 5.5 V
+     - 0.11155 to 0.3106 % (worst 0.3106 at ss)
+     - at most 2 %
+     - schematic
+   * - bias_startup
+     - self-biased reference: enable to 90% of its final current, from the zero-current state
+     - 0.054762 to 0.089034 us (worst 0.089034 at ss)
+     - at most 5 us
+     - schematic
+   * - test_pass
+     - production test on transistors at 100 uA raises PASS (1 = high)
+     - 1 (worst 1 at tt)
+     - at least 1, at most 1 
+     - extracted
+   * - model_agreement
+     - model against transistors: time from enable to first trip at 100 uA, error magnitude
+     - 0.055339 to 2.9335 % (worst 2.9335 at tt)
+     - at most 10 %
+     - model
+   * - model_fail_1ma
+     - the model's production test with a 1 mA load shows FAIL (0 = low)
+     - 0 (worst 0 at tt)
+     - at least 0, at most 0 
+     - model
+   * - logic_bench
+     - failures of the self-checking logic bench and of the reset test that fails on any unknown output
+     - 0 (worst 0 at tt)
+     - at least 0, at most 0 
+     - logic simulation
+   * - flow_violations
+     - routing, DRC and antenna violations of the logic after the kit's stock OpenROAD flow
+     - 0 (worst 0 at tt)
+     - at least 0, at most 0 
+     - routed layout
+   * - flow_setup_slack
+     - worst setup slack of the routed logic, slow and fast corners, 5% derate
+     - 0.5977 ns (worst 0.5977 at tt)
+     - at least 0 ns
+     - routed layout
+   * - flow_hold_slack
+     - worst hold slack of the routed logic, slow and fast corners, 5% derate
+     - 0.2026 ns (worst 0.2026 at tt)
+     - at least 0 ns
+     - routed layout
+   * - efficiency_stretch
+     - efficiency at 100 uA, typical corner (stretch)
+     - 59.397 % (worst 59.397 at tt iload=0.0001)
+     - at least 45 %
+     - extracted, stretch
+   * - regulation_150ua_min_stretch
+     - lowest rail at 150 uA and 1.62 V (stretch)
+     - 5.9117 to 5.9139 V (worst 5.9117 at tt iload=0.00015 vdd=1.62)
+     - at least 5.7 V
+     - extracted, stretch
+   * - regulation_150ua_max_stretch
+     - highest rail at 150 uA and 1.62 V (stretch)
+     - 6.0431 to 6.0581 V (worst 6.0581 at ff iload=0.00015 vdd=1.62)
+     - at most 6.6 V
+     - extracted, stretch
+   * - sink_ratio_sigma
+     - sigma of the sink's 1:10 ratio error over 40 mismatch samples
+     - 0.26188 % (worst 0.26188 at tt, sigma of 40 samples)
+     - at most 0.4 %
+     - schematic
+   * - istim_headroom
+     - vdd less the istim pin with the sink on, room for the current DAC
+     - 0.91884 to 1.3443 V (worst 0.91884 at ss)
+     - at least 0.5 V
+     - schematic
+   * - model_trip
+     - rising trip of the real-number model, from the front-end block run
+     - 6.0062 to 6.007 V (worst 6.007 at ff)
+     - at least 5.85, at most 6.15 V
+     - model
+
+5. Further characteristics
+==========================
+
+The figures below are printed by the same benches and are not rows of the
+specification.
+
+.. list-table:: Further characteristics
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Parameter
+     - Figure
+     - Source, run
+   * - Stage 4 flying MIM, largest voltage in start-up (kit model range 5.0 V)
+     - 4.96 V tt, 4.94 V ss, 4.99 V ff
+     - extracted, startup
+   * - Sink 1% compliance point (current 1% below its value at 3 V)
+     - 0.24 V tt, 0.23 V ss, 0.27 V ff
+     - schematic, sink
+   * - Charge of one pulse over 100 mismatch samples at tt
+     - 1.987 to 2.015 nC, sigma 0.23%
+     - extracted core, ``make pulse100`` (doc/runs/pulse100.txt), run before
+       the sequencer was added
+   * - Rising trip over 20 mismatch samples, ss, 1.62 V, 0 and 85 C
+     - 5.991 to 6.015 V
+     - schematic, trip
+   * - Production test count at 100 uA
+     - 66 tt, 106 ss, 46 ff, pass high
+     - extracted, startup
+   * - 1 mA load, model
+     - pass low, rail settles at 0.13 V tt, 0.09 V ss, 0.21 V ff
+     - model, model bench
+   * - Pump current with the rail held at 3 V
+     - 0.70 mA tt, 0.52 mA ss, 0.87 mA ff
+     - extracted core, model bench block run
+   * - 300 Hz train, lowest rail and recovery after each of 5 pulses
+     - 5.91 V, 0 us (the rail never leaves regulation)
+     - model, ``make train``
+   * - Junction forward bias at the first edges after enable (budget 0.4 V)
+     - drains up to 1.05 V, n-well to deep n-well up to 0.71 V
+     - extracted, startup; open in signoff/pending
+
+The 1 mA figure differs from the 4.4 V of a linear Voc - 1 mA x Rout pump,
+because the pump's current saturates below 5 V. pass is low either way.
+
+6. Typical curves
+=================
+
+Each curve is drawn by ``make plots`` (scripts/plot_curves.tcl) from the
+run folders of ``make check`` of the CI run of commit 0bf2bdc, except the 300 Hz train, which
+``make train`` draws from the model bench at tt (model/train.gp).
+
+.. figure:: curve_startup.png
+
+   Rail from enable at 100 uA at each corner (startup, extracted).
+
+.. figure:: curve_ripple.png
+
+   Rail in regulation at 100 uA (reg, extracted).
+
+.. figure:: curve_pulse.png
+
+   Rail, electrode voltage and electrode current of one 20 us full-scale
+   pulse at tt (pulse, extracted).
+
+.. figure:: curve_sink.png
+
+   Sink current against output voltage at each corner (sink, schematic).
+
+.. figure:: curve_model.png
+
+   Rail from enable at 100 uA at tt, transistors against the model (model
+   bench; the transistor run stops at the first trip).
+
+.. figure:: train.png
+
+   Rail and electrode over a 300 Hz train of 20 us, 100 uA pulses at tt
+   (model, ``make train``, doc/runs/train.txt).
+
+7. Layout
+=========
+
+The pump core (four stages and the clock driver) is drawn by
+layout/tb_pump_core.tcl. It is 322 x 803 um (0.259 mm2), and
+``signoff run signoff/tb_pump_core.toml`` passes DRC, LVS and its
+extracted clamp-current row. The divider, bias, comparator, sink, logic
+and rail capacitor are not drawn.
+
+.. figure:: tb_pump_core_layout.png
+
+   tb_pump_core layout (``make png``).

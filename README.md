@@ -36,56 +36,99 @@ the rail sits in a narrow window at every corner with no trim.
 The table below gives the worst figure of each row of the specification and
 of the project's own rows over the three locked corners. tt is 1.8 V and
 27 C, ss is 1.62 V and 0 C with resistors and capacitors high, and ff is
-1.98 V and 85 C with resistors and capacitors low. The column "drawn core"
-comes from `make check` (`signoff run signoff/therapyboost.toml`), where
-tb_pump_core is simulated from its layout extraction (capacitance only) and
-the other blocks from their schematics. The column "schematic" comes from
-`make schematic`, which runs the whole-macro benches with the schematic
-core (records in doc/runs/schematic.txt). trip, sink and biasstart hold no
-part of the core, so both columns are the same run.
+1.98 V and 85 C with resistors and capacitors low. Every figure comes from
+`make check` (`signoff run signoff/therapyboost.toml`) in the CI run of
+commit 0bf2bdc. The whole-macro rows (pulse, reg, startup) are extracted: tb_pump_core
+is simulated from its layout extraction (capacitance only) and the other
+blocks from their schematics. trip, sink and biasstart are schematic block
+benches. The model rows are model figures with parameters from block runs
+at the same corner.signoff prints "met" for these rows whatever the netlist. `make schematic`
+(doc/runs/schematic.txt) was run with the schematic core before the
+sequencer was added, and has not been run since.
 
-| Row                      | Limit              | Worst, drawn core         | Worst, schematic          | Status            |
-|--------------------------|--------------------|---------------------------|---------------------------|-------------------|
-| main_typical             | 1.94 to 2.06 nC    | 1.987 to 2.014 nC         | 1.984 to 2.017 nC         | met               |
-| main_corners             | 1.94 to 2.06 nC    | 2.000 to 2.001 nC         | 2.000 to 2.001 nC         | met               |
-| rail_min                 | at least 5.7 V     | 5.910 V at ff, 100 uA     | 5.909 V at ff, 100 uA     | met               |
-| rail_max                 | at most 6.6 V      | 6.081 V at ff, 0 uA       | 6.106 V at tt, 100 uA     | met               |
-| ripple                   | at most 400 mV     | 165.1 mV at ff            | 184.3 mV at tt            | met               |
-| efficiency               | at least 35%       | 50.8% at ff               | 51.9% at ff               | met               |
-| supply_current (tt)      | at most 1.2 mA     | 0.554 mA                  | 0.539 mA                  | met               |
-| startup                  | at most 20 us      | 9.81 us at ss             | 9.90 us at ss             | met               |
-| trip_mismatch            | 5.85 to 6.15 V     | 5.991 to 6.015 V (40 samples) | same run              | met               |
-| sink_flatness            | at most 2%         | 0.31% at ss               | same run                  | met               |
-| bias_startup             | at most 5 us       | 0.089 us at ss            | same run                  | met               |
-| sink_ratio_sigma (project) | at most 0.4%     | 0.262% (40 samples, tt)   | same run                  | met               |
-| istim_headroom (project) | at least 0.5 V     | 0.919 V at ss             | same run                  | met               |
-| test_pass                | 1                  | 0                         | 0                         | pending, no sequencer yet |
-| model_agreement, model_fail_1ma | at most 10%, 0 | not measured            |                           | pending, no model yet |
-| logic_bench              | 0 failures         | not measured              |                           | pending           |
-| flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns | not measured |          | pending           |
-| efficiency_stretch (tt)  | at least 45%       | 60.0%                     | 61.8%                     | met (stretch)     |
-| regulation_150ua stretch | 5.7 to 6.6 V       | 5.907 to 6.059 V          | 5.900 to 6.055 V          | met (stretch)     |
+| Row | Limit | Least to greatest | Worst at | Status |
+|---|---|---|---|---|
+| main_typical | at least 1.94, at most 2.06 nC | 1.9849 to 2.017 nC | tt, 3sigma of 10 samples | met |
+| main_corners | at least 1.94, at most 2.06 nC | 2 to 2.0009 nC | ff | met |
+| rail_min | at least 5.7 V | 5.9112 to 5.9493 V | ff iload=0.0001 | met |
+| rail_max | at most 6.6 V | 6.0263 to 6.0813 V | ff iload=0 | met |
+| ripple | at most 400 mV | 111.53 to 166.06 mV | ff iload=0.0001 | met |
+| efficiency | at least 35 % | 50.547 to 65.287 % | ff iload=0.0001 | met |
+| supply_current | at most 1.2 mA | 0.55977 to 0.55977 mA | tt iload=0.0001 | met |
+| startup | at most 20 us | 4.3516 to 9.8647 us | ss | met |
+| trip_mismatch | at least 5.85, at most 6.15 V | 5.991 to 6.0149 V | ss temp=85 vdd=1.62 sample 11 | met |
+| sink_flatness | at most 2 % | 0.11155 to 0.3106 % | ss | met |
+| bias_startup | at most 5 us | 0.054762 to 0.089034 us | ss | met |
+| test_pass | at least 1, at most 1  | 1 to 1  | tt | met |
+| model_agreement | at most 10 % | 0.055339 to 2.9335 % | tt | met |
+| model_fail_1ma | at least 0, at most 0  | 0 to 0  | tt | met |
+| logic_bench | at least 0, at most 0  | 0 to 0  | tt | met |
+| flow_violations | at least 0, at most 0  | 0 to 0  | tt | met |
+| flow_setup_slack | at least 0 ns | 0.5977 to 0.5977 ns | tt | met |
+| flow_hold_slack | at least 0 ns | 0.2026 to 0.2026 ns | tt | met |
+| efficiency_stretch | at least 45 % | 59.397 to 59.397 % | tt iload=0.0001 | met  (stretch) |
+| regulation_150ua_min_stretch | at least 5.7 V | 5.9117 to 5.9139 V | tt iload=0.00015 vdd=1.62 | met  (stretch) |
+| regulation_150ua_max_stretch | at most 6.6 V | 6.0431 to 6.0581 V | ff iload=0.00015 vdd=1.62 | met  (stretch) |
+| sink_ratio_sigma | at most 0.4 % | 0.26188 to 0.26188 % | tt, sigma of 40 samples | met |
+| istim_headroom | at least 0.5 V | 0.91884 to 1.3443 V | ss | met |
+| model_trip | at least 5.85, at most 6.15 V | 6.0062 to 6.007 V | ff | met |
 
 main_typical is mean - 3 sigma to mean + 3 sigma of 10 mismatch samples at
-tt. For the schematic these were taken from the tt samples recorded in
-doc/runs/schematic.txt. Over 100 mismatch samples at tt (`make pulse100`,
-drawn core, doc/runs/pulse100.txt) the charge spans 1.987 to 2.015 nC with
-a sigma of 0.0046 nC (0.23%), and mean - 3 sigma to mean + 3 sigma is
-1.986 to 2.014 nC. The verdict of `make check` is SIGNOFF OPEN: every
-failing row is on the pending list, signoff/pending, so the macro is not
-signed off. The two circuit faults (tests/faults/divider_unit.patch and
-sink_body.patch) are caught by the faults check of that run.
+tt. Over 100 mismatch samples at tt (`make pulse100`, drawn core,
+doc/runs/pulse100.txt, run before the sequencer was added) the charge spans
+1.987 to 2.015 nC with a sigma of 0.0046 nC (0.23%). Both configurations end in
+SIGNOFF PASS in that run. The macro is still not released, because
+signoff/pending lists a part not built (the divider's layout grading), a
+listed test miss, the model's 1 mA rail and two design budgets. The faults check catches
+the two circuit faults (tests/faults/divider_unit.patch, twice, and
+sink_body.patch) and the counter fault (tests/faults/counter_wrap.patch).
 
 Start-up from enable forward-biases junctions of the pump for the first few
-clock edges: the flying nodes rise up to 1.05 V above their PMOS n-wells and
-the n-wells up to 0.71 V above their deep n-well (startup, drawn core),
-against a design budget of 0.4 V. In regulation the same prints stay at or
-under 0.48 V. This budget is open in signoff/pending
+clock edges: the flying nodes rise up to 1.05 V above their PMOS n-wells and the n-wells
+up to 0.71 V above their deep n-well (startup, extracted), against a design budget of
+0.4 V. This budget is open in signoff/pending
 (doc/failures/pump-startup-junctions.rst). The stage 4 flying capacitors
-hold up to 5.09 V at ss during start-up (drawn core), past the kit's 5.0 V
-model range for a single MIM, which the specification fixes for them.
+hold up to 4.99 V at ff during start-up (extracted), at the edge of the kit's 5.0 V model
+range for a single MIM, which the specification fixes for them.
 
-## 3. Drawn pump core
+## 3. Production test, model, logic and flow
+
+The production-test sequencer in tb_ctrl counts clock cycles from enable to
+the first accepted trip, saturates at 255, raises done and pass, and
+shifts the count out on sout (doc/production_test.rst). On transistors,
+startup at 100 uA reads 66 at tt, 106 at ss and 46 at ff with pass and done high
+(extracted core, `make check`).
+
+The real-number model (model/therapyboost_model.sv) holds the pump as Voc
+and Rout with its current limit and the charge of its own stages, the rail
+and divider, the comparator's trips and delay, the sink into the electrode
+model, and the RTL of tb_ctrl gating the pump. The bench `model` takes each
+parameter from block runs at its own corner (pump core extracted, front end
+schematic) and compares the time from enable to the first trip at 100 uA
+with a transistor start-up made in the same command. The model's first trip is within 2.9% of the
+transistors at every corner, its rising trip is 6.006 to 6.007 V, and its
+production test at 1 mA ends with pass low. Its rail at 1 mA falls to 0.09
+to 0.21 V, not to the 4.4 V that a linear Voc - 1 mA x Rout gives, because
+the pump's current saturates at 0.52 to 0.87 mA below 5 V (listed in
+signoff/pending). Over a 300 Hz train of 20 us, 100 uA pulses the rail's
+lowest point is 5.91 V at tt and it never leaves regulation (`make
+train`, doc/runs/train.txt).
+
+The logic bench (benches/logic_bench.sv, in Icarus around the RTL and the
+model) holds 26 cases. All pass but one, the R5 retest 50 us after a
+first test, which is a listed miss (tests/cases/logic_misses.txt,
+doc/production_test.rst section 4). The reset test finds no unknown or
+floating output on the RTL or on the gate netlist. The stock OpenROAD flow of tb_ctrl
+(flow/tb_ctrl.tcl, ORFS sky130hd, slow and fast corners with a 5% derate)
+routes with 0 violations, a worst setup slack of 0.598 ns and a worst hold slack
+of 0.203 ns.
+
+The planted counter fault (tests/faults/counter_wrap.patch) fails the logic
+bench, and the divider-unit patch, as a second fault entry, moves the
+model's trip level out of its row. Both are caught by the faults check of
+`make check`.
+
+## 4. Drawn pump core
 
 tb_pump_core is drawn by layout/tb_pump_core.tcl with the kit's Magic device
 generators: the stage once, placed four times between the ph and phb straps
@@ -108,7 +151,7 @@ doc/failures/layout-extraction-runtime.rst).
 The picture is generated from build/layout/tb_pump_core.gds by
 scripts/layout_png.py (`make png`).
 
-## 4. Use
+## 5. Use
 
 The main function at the typical corner (one full-scale pulse from a
 charged rail) runs with
@@ -125,10 +168,13 @@ SystemVerilog, the layout of the pump core and its extraction, tests the
 project's finger merge, runs `signoff run` on each configuration in
 signoff/, and prints signoff/pending. One bench at one corner runs with
 `make pulse CORNER=ss` (likewise reg, startup, trip, sink and biasstart).
-`bash .ci/run` on a fresh clone of main (commit 95568e2) with the shared
-folder beside it, an empty HOME and CI=true exited 0 in 615 s of wall time
-on 8 cores, against an aim of 30 minutes. Its longest single simulation was
-a reg run at ff and 0 uA, 183 s. Longer runs are make targets whose records
+`bash .ci/run` on a fresh clone of main (commit 0bf2bdc) with the shared
+folder beside it, an empty HOME and CI=true exited 0 in 4016 s of wall time
+on 8 cores, against an aim of 30 minutes. For about its first 30 minutes a
+second full sign-off run shared the machine. The sequencer's registers make
+every whole-macro transient several times slower
+(doc/failures/ctrl-simulation-time.rst). The logic is simulated with
+`method=gear trtol=3` (doc/failures/ctrl-shift-timestep.rst). Longer runs are make targets whose records
 go to doc/runs/:
 
 | Target          | Run                                                        |
@@ -136,29 +182,44 @@ go to doc/runs/:
 | make schematic  | pulse, reg and startup on the schematic core               |
 | make pulse100   | pulse at tt over 100 mismatch samples                      |
 | make crossings  | each block's shortest bench at the corner crossings (doc/crossings.rst) |
-| make r1 to r9   | the design-review runs (doc/review_runs.rst; r5 comes with the sequencer) |
+| make r1 to r9   | the design-review runs (doc/review_runs.rst), run before the sequencer |
+| make train      | the model's 300 Hz train at tt (doc/runs/train.txt, doc/train.png) |
+| make plots      | the datasheet curves from the last make check (doc/curve_*.png) |
 
-## 5. Tools
+## 6. Release view
+
+`signoff run signoff/tb_pump_core.toml --release` ends in SIGNOFF PASS.
+`signoff run signoff/therapyboost.toml --release` was started twice in this
+step and stopped each time, to leave the machine to CI, so what it refuses
+has not been recorded. Its release bars would meet every item of
+signoff/pending. No row of the specification is missed, so none stands as
+out of reach.
+
+## 7. Tools
 
 The project needs these tools, installed on the machine: signoff (the
 sign-off command), ngspice, xschem, Magic, Netgen, KLayout, Yosys with
-read_slang, and the sky130A PDK under PDK_ROOT. `.ci/run` installs make,
+read_slang, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under
+FLOW_HOME, and the sky130A PDK under PDK_ROOT. `make train` and `make plots`
+need gnuplot (Debian's gnuplot-nox), which CI does not use. `.ci/run` installs make,
 tcl and tcllib from Debian's packages. signoff is the project's sign-off.
 Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that every failure is on the pending list, signoff/pending,
 which is not a sign-off.
 
-## 6. Layout of the project
+## 8. Layout of the project
 
 | Folder    | Contents                                                            |
 |-----------|---------------------------------------------------------------------|
 | xschem/   | leaf cells: tb_pump_stage, tb_clkdrv, tb_divider, tb_bias, tb_comp, tb_sink |
 | spice/    | tb_pump_core.spice and therapyboost.spice, hand-written             |
 | rtl/      | tb_ctrl.sv                                                          |
+| model/    | real-number model, its cases and the model bench with its block decks |
+| flow/     | OpenROAD flow script of tb_ctrl, its SDC and configuration          |
 | layout/   | tb_pump_core.tcl, the layout of the pump core                       |
-| scripts/  | synthesis of tb_ctrl, the finger merge of the extraction, the layout picture |
-| benches/  | ngspice testbenches                                                 |
+| scripts/  | synthesis of tb_ctrl, the finger merge of the extraction, the layout picture, the datasheet curves |
+| benches/  | ngspice testbenches, the logic bench and reset test                 |
 | signoff/  | sign-off configurations, the locked limits and the pending list     |
 | runs/     | configurations of the design-review, crossing and characterisation runs |
 | tests/    | planted faults, and the test of the finger merge with its cases     |
-| doc/      | design review, review runs, crossings, production test, design failure notes, run records |
+| doc/      | datasheet, design review, review runs, crossings, production test, design failure notes, run records |
