@@ -284,6 +284,28 @@ module logic_bench;
         stop_part(2000);
     endtask
 
+    // R7 arming run in normal operation: stim rises at on1 and on2 and falls
+    // at off1 and off2, en falls at en_off and rises at en_on (ns from en,
+    // -1 for none; on1 = -1 with off1 set means stim high from en). sink_on
+    // is due high from low to high; bad counts the nanoseconds it is not.
+    task automatic stim_run(input int length, input int on1, input int off1,
+                            input int on2, input int off2, input int en_off,
+                            input int en_on, input int low, input int high,
+                            output int bad);
+        start_part(1500, 50, 80, 1'b0);
+        stim = (on1 < 0 && off1 >= 0);
+        bad  = 0;
+        for (int t = 0; t < length; t++) begin
+            if (t == on1 || t == on2)   stim = 1'b1;
+            if (t == off1 || t == off2) stim = 1'b0;
+            if (t == en_off)            en   = 1'b0;
+            if (t == en_on)             en   = 1'b1;
+            #0.5;
+            if (sink_on !== (t >= low && t < high)) bad = bad + 1;
+            #0.5;
+        end
+    endtask
+
     // ========================================================================
     // Models
     // ========================================================================
@@ -644,61 +666,27 @@ module logic_bench;
         // --------------------------------------------------------------------
         // R7: stimulus arming
         // --------------------------------------------------------------------
-        // Normal operation (test low), ready at edge 100. Each nanosecond
-        // from en, stim and en are changed first and sink_on is compared with
-        // its expected level half a nanosecond later.
-        start_part(1500, 50, 80, 1'b0);
-        stim = 1'b1;
-        bad  = 0;
-        for (int t = 0; t < 30000; t++) begin
-            if (t == 20000) stim = 1'b0;
-            #0.5;
-            if (sink_on !== 1'b0) bad = bad + 1;
-            #0.5;
-        end
+        // Normal operation (test low), ready at edge 100. stim_run changes
+        // stim and en on its schedule each nanosecond from en, and compares
+        // sink_on with its expected window half a nanosecond later.
+        stim_run(30000, -1, 20000, -1, -1, -1, -1, 0, 0, bad);
         report("r7_stim_with_en", bad == 0 && direct.ready_edge == 100,
                $sformatf(" %0d ns of sink_on, ready at edge %0d", bad, direct.ready_edge));
         stop_part(2000);
 
-        start_part(1500, 50, 80, 1'b0);
-        bad = 0;
-        for (int t = 0; t < 55000; t++) begin
-            if (t == 5000 || t == 30000)  stim = 1'b1;
-            if (t == 25000 || t == 50000) stim = 1'b0;
-            #0.5;
-            if (sink_on !== (t >= 30000 && t < 50000)) bad = bad + 1;
-            #0.5;
-        end
+        stim_run(55000, 5000, 25000, 30000, 50000, -1, -1, 30000, 50000, bad);
         report("r7_stim_high_at_ready", bad == 0 && direct.ready_edge == 100,
                $sformatf(" %0d ns of sink_on wrong, ready at edge %0d", bad, direct.ready_edge));
         stop_part(2000);
 
-        start_part(1500, 50, 80, 1'b0);
-        bad = 0;
-        for (int t = 0; t < 40000; t++) begin
-            if (t == 15000) stim = 1'b1;
-            if (t == 35000) stim = 1'b0;
-            #0.5;
-            if (sink_on !== (t >= 15000 && t < 35000)) bad = bad + 1;
-            #0.5;
-        end
+        stim_run(40000, 15000, 35000, -1, -1, -1, -1, 15000, 35000, bad);
         report("r7_stim_after_ready", bad == 0 && direct.ready_edge == 100,
                $sformatf(" %0d ns of sink_on wrong, ready at edge %0d", bad, direct.ready_edge));
         stop_part(2000);
 
         // en falls 10 us into a pulse and rises again 5 us later while stim
         // is still high: sink_on ends with en and stays off.
-        start_part(1500, 50, 80, 1'b0);
-        bad = 0;
-        for (int t = 0; t < 40000; t++) begin
-            if (t == 15000) stim = 1'b1;
-            if (t == 25000) en   = 1'b0;
-            if (t == 30000) en   = 1'b1;
-            if (t == 35000) stim = 1'b0;
-            #0.5;
-            if (sink_on !== (t >= 15000 && t < 25000)) bad = bad + 1;
-            #0.5;
-        end
+        stim_run(40000, 15000, 35000, -1, -1, 25000, 30000, 15000, 25000, bad);
         report("r7_en_falls_in_pulse", bad == 0,
                $sformatf(" %0d ns of sink_on wrong", bad));
         stop_part(2000);

@@ -31,3 +31,7 @@ start-up settings.
 Every configuration that simulates the logic at transistor level sets
 ``method=gear`` in its [spice] options. A 6 us run of the sample deck took
 19 s against 16 s with the trapezoidal rule and 29 s with reltol = 1e-4.
+
+Gear integration alone later proved short of what the sequencer needs: the
+configurations now set ``method=gear trtol=3``, for the reasons in
+ctrl-shift-timestep.rst.
