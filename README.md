@@ -188,12 +188,25 @@ go to doc/runs/:
 
 ## 6. Release view
 
-`signoff run signoff/tb_pump_core.toml --release` ends in SIGNOFF PASS.
-`signoff run signoff/therapyboost.toml --release` was started twice in this
-step and stopped each time, to leave the machine to CI, so what it refuses
-has not been recorded. Its release bars would meet every item of
-signoff/pending. No row of the specification is missed, so none stands as
-out of reach.
+Both configurations were run with `--release` at commit c510d2d, one
+after the other, with nothing else running on the machine's 8 cores:
+
+| Configuration | Verdict | Checks passed | Not applicable |
+|---|---|---|---|
+| signoff/therapyboost.toml | SIGNOFF PASS | lock 2/2, spec 21/21 (1699 s), faults 4/4 (449 s) | logic, liberty, arcs, reference (no Liberty view: the [[spec]] rows judge the netlists and the model), rebuilt (none listed), goals (none bounded) |
+| signoff/tb_pump_core.toml | SIGNOFF PASS | lock 1/1, pex, lvs, drc, spec 2/2, faults 1/1 (143 s in all) | lef (no LEF handed over), rebuilt, goals |
+
+The release bars therefore refuse nothing that the configurations hold.
+They do not judge what the configurations leave out, and signoff's own
+notes name it: tb_divider, tb_bias, tb_comp, tb_sink and tb_ctrl are
+simulated from their SPICE netlists with no layout, DRC, LVS and
+extraction cover tb_pump_core alone, antenna rules are not run, and
+tb_pump_core's own configuration simulates no mismatch. A release of the
+macro still needs the items of signoff/pending: the divider's layout
+grading (a part not built), the listed logic miss, the model's 1 mA rail
+and the two design budgets (pump settling at ss and start-up junction
+bias). No row of the specification is missed, so none stands as out of
+reach.
 
 ## 7. Tools
 
