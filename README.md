@@ -168,10 +168,11 @@ SystemVerilog, the layout of the pump core and its extraction, tests the
 project's finger merge, runs `signoff run` on each configuration in
 signoff/, and prints signoff/pending. One bench at one corner runs with
 `make pulse CORNER=ss` (likewise reg, startup, trip, sink and biasstart).
-`bash .ci/run` on a fresh clone of main (commit 0bf2bdc) with the shared
-folder beside it, an empty HOME and CI=true exited 0 in 4016 s of wall time
-on 8 cores, against an aim of 30 minutes. For about its first 30 minutes a
-second full sign-off run shared the machine. The sequencer's registers make
+`bash .ci/run` on a fresh clone of main (commit 7201b88) with the shared
+folder beside it, an empty HOME and CI=true exited 0 in 2455 s of wall time
+on 8 cores with nothing else running, against an aim of 30 minutes (an
+earlier run of commit 0bf2bdc took 4016 s while a second sign-off run
+shared the machine for its first 30 minutes). The sequencer's registers make
 every whole-macro transient several times slower
 (doc/failures/ctrl-simulation-time.rst). The logic is simulated with
 `method=gear trtol=3` (doc/failures/ctrl-shift-timestep.rst). Longer runs are make targets whose records
