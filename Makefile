@@ -14,6 +14,8 @@ COMMA      := ,
 LEAVES     := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(LEAVES:%=build/netlist/%.spice)
 LOGIC      := build/logic/tb_ctrl.spice
+COSIM      := build/logic/tb_ctrl_cosim.vvp
+CELL_MODELS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT     := build/layout/tb_pump_core.gds
 EXTRACTED  := build/extracted/tb_pump_core_merged.spice
@@ -21,7 +23,7 @@ BENCHES    := pulse reg startup trip sink biasstart
 RUNS       := r1 r2 r3 r4 r6 r7 r8 r9
 CROSSINGS  := ss_hot$(COMMA)ff_cold$(COMMA)ff_low$(COMMA)ss_passive$(COMMA)ff_passive
 
-.PHONY: all netlists logic layout extracted png plots test check main crossings pulse100 schematic train $(BENCHES) $(RUNS) clean
+.PHONY: all netlists logic layout extracted png plots test check main views crossings pulse100 schematic train $(BENCHES) $(RUNS) clean
 
 all: netlists logic layout extracted
 
@@ -40,12 +42,21 @@ build/netlist/%.spice: xschem/%.sch
 # ============================================================================
 # Logic
 # ============================================================================
-logic: $(LOGIC)
+logic: $(LOGIC) $(COSIM)
 
 # abc hangs where TMPDIR is long.
 $(LOGIC): rtl/tb_ctrl.sv scripts/synth_ctrl.tcl
 	@mkdir -p $(@D)
 	TMPDIR=/tmp yosys -q -l build/logic/synth.log -c scripts/synth_ctrl.tcl
+
+# The Verilog view is written with the SPICE view.
+build/logic/tb_ctrl.v: $(LOGIC)
+
+# Gate netlist for d_cosim, 0.3 ns a register
+$(COSIM): build/logic/tb_ctrl.v benches/tb_ctrl_cosim.sv
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0.3 -s tb_ctrl_cosim -o $@ \
+	    benches/tb_ctrl_cosim.sv build/logic/tb_ctrl.v \
+	    $(CELL_MODELS)/primitives.v $(CELL_MODELS)/sky130_fd_sc_hd.v
 
 # ============================================================================
 # Layout of the pump core
@@ -82,8 +93,10 @@ doc/tb_pump_core_layout.png: $(LAYOUT) scripts/layout_png.py
 $(BENCHES): all
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
+# One nominal pulse at tt, with the controller simulated as logic
 main: all
-	@signoff sim $(CONFIG) pulse --corner tt | grep -o 'charge_nc=[^,]*'
+	@signoff sim $(CONFIG) pulse --corner tt --samples 0 --out build/main \
+	    | grep -o 'charge_nc=[^,]*'
 
 # ============================================================================
 # Design-review runs
@@ -142,6 +155,16 @@ r8: all
 r9: all
 	$(call start,r9)
 	$(call record,r9,burst,runs/pump.toml pump_burst,tt$(COMMA)ff)
+
+# ============================================================================
+# Controller views side by side
+# ============================================================================
+# The pulse at tt with tb_ctrl's kit cells at transistor level and with its
+# gate netlist simulated as logic. The charge and ready_us lines compare.
+views: all
+	$(call start,views)
+	$(call record,views,gates,$(REVIEW) pulse_gates,tt)
+	$(call record,views,logic,$(REVIEW) pulse_logic,tt)
 
 # ============================================================================
 # Whole-macro rows on the schematic core

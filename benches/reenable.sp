@@ -2,6 +2,7 @@
 * reenable.sp   enable dropped for 20 us on a regulated rail
 * ----------------------------------------------------------------------------
 .include macro_bench.inc
+.include ../spice/tb_control_gates.spice
 .include macro_preset.inc
 
 .param iload   = 0

@@ -2,6 +2,7 @@
 * reg.sp   rail regulation, ripple and efficiency under a bench load
 * ----------------------------------------------------------------------------
 .include macro_bench.inc
+.include ../spice/tb_control_gates.spice
 .include macro_preset.inc
 
 .param iload   = 1e-4

@@ -2,6 +2,7 @@
 * startup.sp   rail start-up from enable at 100 uA, test mode high
 * ----------------------------------------------------------------------------
 .include macro_bench.inc
+.include ../spice/tb_control_gates.spice
 
 .param iload   = 1e-4
 .param en_at   = 0.3u

@@ -3,6 +3,7 @@ rail_cap
 * rail_cap.sp   capacitance at vhv with the pump idle
 * ----------------------------------------------------------------------------
 .include ../benches/macro_bench.inc
+.include ../spice/tb_control_gates.spice
 
 * ============================================================================
 * Inputs and rail

@@ -3,6 +3,7 @@ startup_block
 * startup_block.sp   macro start-up at 100 uA until its first trip
 * ----------------------------------------------------------------------------
 .include ../benches/macro_bench.inc
+.include ../spice/tb_control_gates.spice
 
 .param iload   = 1e-4
 .param en_at   = 0.3u

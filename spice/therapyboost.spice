@@ -3,12 +3,18 @@
 * ----------------------------------------------------------------------------
 .include tb_pump_core.spice
 
+* The controller's view is the deck's choice: tb_control_gates.spice keeps
+* tb_ctrl's kit cells at transistor level, tb_control_logic.spice simulates
+* its gate netlist as logic. ngspice's .if cannot choose it here, because a
+* deck with .if keeps every kit model, and the kit's unused capacitor models
+* then name parameters that no corner defines.
+
 .subckt therapyboost vdd vss en clk vref istim stim test vhv elec ready sout pass done
 
 * ============================================================================
 * Logic
 * ============================================================================
-xctrl   clk en bias_ok cmp stim test ckg ready sink_on sout pass done vdd vss tb_ctrl
+xctrl   clk en bias_ok cmp stim test ckg ready sink_on sout pass done vdd vss tb_control
 
 * ============================================================================
 * Pump and regulation loop
