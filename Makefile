@@ -21,7 +21,7 @@ BENCHES    := pulse reg startup trip sink biasstart
 RUNS       := r1 r2 r3 r4 r6 r7 r8 r9
 CROSSINGS  := ss_hot$(COMMA)ff_cold$(COMMA)ff_low$(COMMA)ss_passive$(COMMA)ff_passive
 
-.PHONY: all netlists logic layout extracted png plots test check main crossings pulse100 schematic train $(BENCHES) $(RUNS) clean
+.PHONY: all netlists logic layout extracted png plots test check main crossings pulse100 schematic train clamp $(BENCHES) $(RUNS) clean
 
 all: netlists logic layout extracted
 
@@ -174,6 +174,17 @@ crossings: all
 	$(call record,crossings,trip,runs/crossings.toml trip,$(CROSSINGS),--samples 0)
 	$(call record,crossings,biasstart,runs/crossings.toml biasstart,$(CROSSINGS),--samples 0)
 	$(call record,crossings,ctrl_gate,runs/crossings.toml ctrl_gate,$(CROSSINGS),--samples 0)
+
+# ============================================================================
+# Pump current against the rail
+# ============================================================================
+# The drawn core (extracted) into a clamp from 3.0 to 6.0 V at each corner.
+CLAMP_V := 3.0$(COMMA)3.5$(COMMA)4.0$(COMMA)4.5$(COMMA)5.0$(COMMA)5.5$(COMMA)6.0
+
+clamp: all
+	$(call start,clamp)
+	$(call record,clamp,sweep,runs/pump_drawn.toml pump_clamp,tt$(COMMA)ss$(COMMA)ff,--at vclamp=$(CLAMP_V))
+	tclsh scripts/plot_clamp.tcl build/runs/clamp-sweep/spec/pump_clamp
 
 # ============================================================================
 # 300 Hz pulse train on the model
