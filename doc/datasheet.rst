@@ -339,6 +339,9 @@ specification.
    * - Pump current with the rail held at 3 V
      - 0.70 mA tt, 0.52 mA ss, 0.87 mA ff
      - extracted core, model bench block run
+   * - Pump current into a clamp from 3.0 to 5.0 V
+     - 0.706 to 0.691 mA tt, 0.521 to 0.508 mA ss, 0.880 to 0.854 mA ff
+     - extracted core, ``make clamp`` (doc/runs/clamp.txt)
    * - 300 Hz train, lowest rail and recovery after each of 5 pulses
      - 5.91 V, 0 us (the rail never leaves regulation)
      - model, ``make train``
@@ -347,14 +350,18 @@ specification.
      - extracted, startup; open in signoff/pending
 
 The 1 mA figure differs from the 4.4 V of a linear Voc - 1 mA x Rout pump,
-because the pump's current saturates below 5 V. pass is low either way.
+because the pump's current saturates below 5 V. Each transfer ends where the
+two flying nodes of a stage are one switch threshold apart, so the packet,
+and with it the current, no longer grows as the rail falls (design failure
+note "Pump current limit below the regulated rail"). pass is low either way.
 
 6. Typical curves
 =================
 
 Each curve is drawn by ``make plots`` (scripts/plot_curves.tcl) from the
 run folders of ``make check`` of the CI run of commit 0bf2bdc, except the 300 Hz train, which
-``make train`` draws from the model bench at tt (model/train.gp).
+``make train`` draws from the model bench at tt (model/train.gp), and the
+pump current, which ``make clamp`` draws (scripts/plot_clamp.tcl).
 
 .. figure:: curve_startup.png
 
@@ -377,6 +384,11 @@ run folders of ``make check`` of the CI run of commit 0bf2bdc, except the 300 Hz
 
    Rail from enable at 100 uA at tt, transistors against the model (model
    bench; the transistor run stops at the first trip).
+
+.. figure:: curve_clamp.png
+
+   Pump core current into a clamp from 3.0 to 6.0 V at each corner
+   (pump_clamp, extracted core, ``make clamp``, doc/runs/clamp.txt).
 
 .. figure:: train.png
 
