@@ -136,10 +136,10 @@ foreach stage 1 2 3 4
   foreach edge up dn
     let start = edge_$edge
     let stop  = start + 45n
-    foreach node fly{$stage}_a fly{$stage}_b
+    foreach side a b
       let final   = -1
-      meas tran final find v(xcore.$node) at=$&stop
-      let outside = abs(v(xcore.$node) - final) gt tol
+      meas tran final find v(xcore.fly{$stage}_{$side}) at=$&stop
+      let outside = abs(v(xcore.fly{$stage}_{$side}) - final) gt tol
       let inside  = (time ge start) * (time le stop)
       let last    = vecmax(outside * inside * time) - start
       if last > settle_stage

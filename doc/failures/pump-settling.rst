@@ -40,10 +40,51 @@ voc_per_vdd, switches 100/300 um      --       --       4.83
 voc_per_vdd, switches 200/600 um      --       --       4.63
 ====================================  =======  =======  =======
 
-4. Status
+4. Third attempt
+----------------
+
+The main switches were scaled to three and four times their size (M1 and M2
+to 300 and 400 um, M3 and M4 to 900 and 1200 um), with the well ties
+unchanged. The deck pump_burst printed a settling time of 0 ns in this
+state, because its loop over the flying nodes expanded the node names
+wrongly and every measure failed, so its loop was rewritten first and the
+1x figure at ss was taken again. The table below gives the figures from
+``signoff sim runs/pump.toml pump_burst --corner ss`` and ``pump_core
+--corner ff`` (schematic), with each stage netlist scaled on a copy outside
+the project.
+
+=============================================  ======  ======  ======  ======
+Figure                                         1x      2x      3x      4x
+=============================================  ======  ======  ======  ======
+settle_max_ns at ss (budget 15 ns)             28.3    20.6    16.4    13.0
+efficiency_pct at ss, regulated burst          69.9    --      65.2    62.8
+voc_per_vdd at ff (budget 4.6)                 4.83    4.63    4.50    4.35
+clamp_ma at ff, 6.0 V clamp                    0.667   0.648   0.630   0.610
+=============================================  ======  ======  ======  ======
+
+The 1x and 2x figures of Voc and clamp current are those of section 3.
+
+5. Cost of closing
+------------------
+
+The budget is first met between three and four times the switch size. At
+that size the gate and junction capacitance of the switches hangs on every
+flying node, so each clock edge couples less of vdd onto the node. Voc at ff
+falls to 4.35 to 4.50 vdd against its 4.6 vdd budget, the current into a
+6.0 V clamp falls by 6 to 9%, and the efficiency in a regulated burst at ss
+falls by 5 to 7 points, because the gate charge of the four switches of a
+stage is drawn from the flying nodes at every edge and lost. The switch
+band would grow to about four times its drawn width (6,400 um of g5v0d10v5
+gate a stage against 1,600 um), which no longer fits under the two MIM
+columns of a stage. Closing the settling budget by size therefore trades it
+for the Voc budget, and the row stays open.
+
+The remaining route is more gate drive than the stage gain, for example the
+main switch gates boosted from the next stage. It changes the stage
+topology that the specification sets and has not been tried.
+
+6. Status
 ---------
 
-Unmet, best figure 20.6 ns at ss (with the doubled switches, not kept). A
-faster tail needs more gate drive than the stage gain, for example gates
-boosted from the next stage, which changes the stage topology and has not been
-tried.
+Unmet, best figure 13.0 ns at ss with four times the switches, which
+misses Voc at ff. The kept design (1x) gives 28.3 ns at ss.
