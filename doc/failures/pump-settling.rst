@@ -73,10 +73,9 @@ flying node, so each clock edge couples less of vdd onto the node. Voc at ff
 falls to 4.35 to 4.50 vdd against its 4.6 vdd budget, the current into a
 6.0 V clamp falls by 6 to 9%, and the efficiency in a regulated burst at ss
 falls by 5 to 7 points, because the gate charge of the four switches of a
-stage is drawn from the flying nodes at every edge and lost. The switch
-band would grow to about four times its drawn width (6,400 um of g5v0d10v5
-gate a stage against 1,600 um), which no longer fits under the two MIM
-columns of a stage. Closing the settling budget by size therefore trades it
+stage is drawn from the flying nodes at every edge and lost. The main
+switches of a stage would grow from 800 to 3,200 um of gate width, and the
+switch band with them, which was not drawn. Closing the settling budget by size therefore trades it
 for the Voc budget, and the row stays open.
 
 The remaining route is more gate drive than the stage gain, for example the
