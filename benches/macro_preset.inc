@@ -7,7 +7,7 @@
 .param vhv_preset = 6.0
 .param vhv_step   = {(vhv_preset - vdd)/4}
 .ic v(vhv)={vhv_preset} v(xdut.mid)={vhv_preset/2}
-+ v(xdut.xcore.pump1)={vdd+1*vhv_step} v(xdut.xcore.pump2)={vdd+2*vhv_step} v(xdut.xcore.pump3)={vdd+3*vhv_step}
++ v(xdut.pump1)={vdd+1*vhv_step} v(xdut.pump2)={vdd+2*vhv_step} v(xdut.pump3)={vdd+3*vhv_step}
 + v(xdut.xcore.fly1_a)={vdd+0*vhv_step} v(xdut.xcore.fly1_b)={vdd+1*vhv_step}
 + v(xdut.xcore.fly2_a)={vdd+1*vhv_step} v(xdut.xcore.fly2_b)={vdd+2*vhv_step}
 + v(xdut.xcore.fly3_a)={vdd+2*vhv_step} v(xdut.xcore.fly3_b)={vdd+3*vhv_step}

@@ -17,7 +17,7 @@ vsupply   vdd       0 {vdd}
 vclock    clk       0 pulse(0 {vdd} 20n 1n 1n 49n 100n)
 vlogic    logic     0 {vdd}
 
-xcore     vdd 0 ckg vhv tb_pump_core
+xcore     vdd 0 ckg vhv pump1 pump2 pump3 tb_pump_core
 
 crail     vhv       0 500p
 iload     vhv       0 100u
@@ -43,7 +43,7 @@ rgate     gated     ckg 1k
 * Preset near the settled state
 * ============================================================================
 .ic v(vhv)={preset}
-+ v(xcore.pump1)={vdd+1*step} v(xcore.pump2)={vdd+2*step} v(xcore.pump3)={vdd+3*step}
++ v(pump1)={vdd+1*step} v(pump2)={vdd+2*step} v(pump3)={vdd+3*step}
 + v(xcore.fly1_a)={vdd+0*step} v(xcore.fly1_b)={vdd+1*step}
 + v(xcore.fly2_a)={vdd+1*step} v(xcore.fly2_b)={vdd+2*step}
 + v(xcore.fly3_a)={vdd+2*step} v(xcore.fly3_b)={vdd+3*step}
@@ -54,7 +54,7 @@ rgate     gated     ckg 1k
 * ============================================================================
 .control
 save v(vdd) v(vhv) v(ckg) v(xcore.ph) v(xcore.phb) i(vsupply)
-+ v(xcore.pump1) v(xcore.pump2) v(xcore.pump3)
++ v(pump1) v(pump2) v(pump3)
 + v(xcore.fly1_a) v(xcore.fly1_b) v(xcore.pwell1_a)
 + v(xcore.pwell1_b) v(xcore.nwell1_a) v(xcore.nwell1_b)
 + v(xcore.fly2_a) v(xcore.fly2_b) v(xcore.pwell2_a)
@@ -67,8 +67,8 @@ tran 0.25n 6u
 
 let vsup = v(vdd)[0]
 let skip = 100 * (time lt 0.3u)
-set inputs  = ( vdd xcore.pump1 xcore.pump2 xcore.pump3 )
-set outputs = ( xcore.pump1 xcore.pump2 xcore.pump3 vhv )
+set inputs  = ( vdd pump1 pump2 pump3 )
+set outputs = ( pump1 pump2 pump3 vhv )
 
 * rail window
 let rail_min_v = vecmin(v(vhv) + skip)

@@ -21,7 +21,7 @@ vsupply vdd   0 {vdd}
 vclock  clk   0 pulse(0 {vdd} 20n 1n 1n 49n 100n)
 rclock  clk   ckg 1k
 
-xcore   vdd 0 ckg vhv tb_pump_core
+xcore   vdd 0 ckg vhv pump1 pump2 pump3 tb_pump_core
 
 * 50 pF keeps the rail time constant near 0.25 us, so each run settles in 3 us.
 crail   vhv   0 50p
@@ -35,7 +35,7 @@ vclamp  clamp 0 6.0
 * ckg is low at t = 0, so every fly_a is charging from its stage input and
 * every fly_b is sitting at its stage output.
 .ic v(vhv)={preset}
-+ v(xcore.pump1)={vdd+1*step} v(xcore.pump2)={vdd+2*step} v(xcore.pump3)={vdd+3*step}
++ v(pump1)={vdd+1*step} v(pump2)={vdd+2*step} v(pump3)={vdd+3*step}
 + v(xcore.fly1_a)={vdd+0*step} v(xcore.fly1_b)={vdd+1*step}
 + v(xcore.fly2_a)={vdd+1*step} v(xcore.fly2_b)={vdd+2*step}
 + v(xcore.fly3_a)={vdd+2*step} v(xcore.fly3_b)={vdd+3*step}

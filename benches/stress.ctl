@@ -29,8 +29,8 @@ print mim_rail_top_v mim_rail_bottom_v mim_divider_v mim_divider_bottom_v
 * extraction, so it is judged here, with the source junctions of the deep
 * n-well selector.
 let skip = 100 * (time lt stress_from)
-set inputs  = ( vdd xdut.xcore.pump1 xdut.xcore.pump2 xdut.xcore.pump3 )
-set outputs = ( xdut.xcore.pump1 xdut.xcore.pump2 xdut.xcore.pump3 vhv )
+set inputs  = ( vdd xdut.pump1 xdut.pump2 xdut.pump3 )
+set outputs = ( xdut.pump1 xdut.pump2 xdut.pump3 vhv )
 let forward_dnw_max_v   = -100
 let forward_drain_max_v = -100
 foreach stage 1 2 3 4

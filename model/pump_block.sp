@@ -20,7 +20,7 @@ vsupply vdd   0 {vdd}
 vclock  clk   0 pulse(0 {vdd} 20n 1n 1n 49n 100n)
 rclock  clk   ckg 1k
 
-xcore   vdd 0 ckg vhv tb_pump_core
+xcore   vdd 0 ckg vhv pump1 pump2 pump3 tb_pump_core
 
 crail   vhv   0     500p
 rclamp  vhv   clamp {rclamp}

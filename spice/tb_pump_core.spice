@@ -2,7 +2,7 @@
 * tb_pump_core.spice   four pump stages with their clock driver
 * ----------------------------------------------------------------------------
 
-.subckt tb_pump_core vdd vss ckg vhv
+.subckt tb_pump_core vdd vss ckg vhv pump1 pump2 pump3
 
 * ============================================================================
 * Clock driver

@@ -13,7 +13,7 @@ xctrl   clk en bias_ok cmp stim test ckg ready sink_on sout pass done vdd vss tb
 * ============================================================================
 * Pump and regulation loop
 * ============================================================================
-xcore   vdd vss ckg vhv tb_pump_core
+xcore   vdd vss ckg vhv pump1 pump2 pump3 tb_pump_core
 xdiv    vhv fb vss tb_divider
 xbias   en nbias bias_ok vdd vss tb_bias
 xcomp   fb vref nbias cmp vdd vss tb_comp
