@@ -1,0 +1,91 @@
+TherapyBoost discharge of the pump, rail and electrode, block level
+* ----------------------------------------------------------------------------
+* discharge_block.sp   pump core, rail and electrode emptied by tb_discharge
+* ----------------------------------------------------------------------------
+* The clock is stopped, so the run is fast enough to size the legs. The
+* whole-macro figures come from discharge.sp.
+.include $ROOT/spice/tb_pump_core.spice
+
+* ============================================================================
+* Run parameters
+* ============================================================================
+* voc = 1 starts the rail at 5 x vdd, above the pump's open-circuit voltage
+* at every corner. layer is the double layer's charge at en's fall.
+.param voc       = 0
+.param layer     = 0
+.param en_fall   = 1u
+.param from_voc  = {voc}
+.param vhv_start = {6.0 + from_voc * (5 * vdd - 6.0)}
+.param charge_v  = {layer}
+.param vhv_step  = {(vhv_start - vdd) / 4}
+
+* ============================================================================
+* Blocks of the macro that hold charge
+* ============================================================================
+.subckt discharge_block vdd vss en ckg vhv elec sink_on istim
+xcore   vdd vss ckg vhv pump1 pump2 pump3 tb_pump_core
+xdiv    vhv fb vss tb_divider
+xsink   istim elec sink_on vdd vss tb_sink
+xdis    en vhv pump1 pump2 pump3 elec vdd vss tb_discharge
+xrail_top1  vhv  mid  sky130_fd_pr__cap_mim_m3_2 w=250 l=250
+xrail_top2  vhv  mid  sky130_fd_pr__cap_mim_m3_2 w=250 l=250
+xrail_top3  vhv  mid  sky130_fd_pr__cap_mim_m3_2 w=250 l=250
+xrail_top4  vhv  mid  sky130_fd_pr__cap_mim_m3_2 w=250 l=250
+xrail_top5  vhv  mid  sky130_fd_pr__cap_mim_m3_2 w=250 l=250
+xrail_top6  vhv  mid  sky130_fd_pr__cap_mim_m3_2 w=250 l=250
+xrail_top7  vhv  mid  sky130_fd_pr__cap_mim_m3_2 w=250 l=250
+xrail_top8  vhv  mid  sky130_fd_pr__cap_mim_m3_2 w=250 l=250
+xrail_bot1  mid  vss  sky130_fd_pr__cap_mim_m3_1 w=250 l=250
+xrail_bot2  mid  vss  sky130_fd_pr__cap_mim_m3_1 w=250 l=250
+xrail_bot3  mid  vss  sky130_fd_pr__cap_mim_m3_1 w=250 l=250
+xrail_bot4  mid  vss  sky130_fd_pr__cap_mim_m3_1 w=250 l=250
+xrail_bot5  mid  vss  sky130_fd_pr__cap_mim_m3_1 w=250 l=250
+xrail_bot6  mid  vss  sky130_fd_pr__cap_mim_m3_1 w=250 l=250
+xrail_bot7  mid  vss  sky130_fd_pr__cap_mim_m3_1 w=250 l=250
+xrail_bot8  mid  vss  sky130_fd_pr__cap_mim_m3_1 w=250 l=250
+xbleed_top  vhv  mid  vss  sky130_fd_pr__res_high_po w=0.35 l=20000
+xbleed_bot  mid  vss  vss  sky130_fd_pr__res_high_po w=0.35 l=20000
+.ends discharge_block
+
+* ============================================================================
+* Supply, inputs and electrode
+* ============================================================================
+vvdd     vdd       0         {vdd}
+ven      en_src    0         pwl(0 {vdd} {en_fall} {vdd} {en_fall+1n} 0)
+ren      en_src    en        1k
+vckg     ckg       0         0
+vsink    sink_on   0         0
+iistim   0         istim     10u
+rshunt   istim     0         100meg
+
+xdut     vdd 0 en ckg vhv elec sink_on istim discharge_block
+
+racc     vhv       e_access  30k
+rdl      e_access  e_layer   50k
+cdl      e_access  e_layer   1.14n
+vmeas    e_layer   elec      0
+
+.include $ROOT/benches/discharge_watch.inc
+.include $ROOT/benches/stress.inc
+
+* ============================================================================
+* Preset with ph low and phb high
+* ============================================================================
+.ic v(vhv)={vhv_start} v(xdut.mid)={vhv_start/2}
++ v(e_access)={vhv_start} v(e_layer)={vhv_start-charge_v} v(elec)={vhv_start-charge_v}
++ v(xdut.pump1)={vdd+1*vhv_step} v(xdut.pump2)={vdd+2*vhv_step} v(xdut.pump3)={vdd+3*vhv_step}
++ v(xdut.xcore.fly1_a)={vdd+0*vhv_step} v(xdut.xcore.fly1_b)={vdd+1*vhv_step}
++ v(xdut.xcore.fly2_a)={vdd+1*vhv_step} v(xdut.xcore.fly2_b)={vdd+2*vhv_step}
++ v(xdut.xcore.fly3_a)={vdd+2*vhv_step} v(xdut.xcore.fly3_b)={vdd+3*vhv_step}
++ v(xdut.xcore.fly4_a)={vdd+3*vhv_step} v(xdut.xcore.fly4_b)={vdd+4*vhv_step}
+
+.tran 20n {en_fall+110u} 0 100n
+
+.control
+save v(en) v(elec) i(vwatch_vhv) i(vwatch_p1) i(vwatch_p2) i(vwatch_p3) i(vwatch_elec)
+save i(vleak_vhv) i(vleak_p1) i(vleak_p2) i(vleak_p3) i(vleak_elec)
+run
+source $ROOT/benches/discharge.ctl
+source $ROOT/benches/stress.ctl
+.endc
+.end
