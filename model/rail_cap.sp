@@ -7,11 +7,11 @@ rail_cap
 * ============================================================================
 * Inputs and rail
 * ============================================================================
-* With en low the pump stands still, as it does between bursts. The rail is
-* held at 6.0 V, its idle current read at the operating point and its
-* capacitance from the current at 1 MHz, where the pump's own stages, behind
-* their idle switches, no longer add to it (they do at 10 kHz).
-ven      en_src    0         0
+* The rail is held at 6.0 V with en high, as between bursts, and its idle
+* current read at the operating point. Its capacitance is read from the
+* current at 1 MHz with en low, where the pump's own stages, behind their
+* idle switches, no longer add to it (they do at 10 kHz).
+ven      en_src    0         {vdd}
 vstim    stim_src  0         0
 vtest    test_src  0         0
 vrail    vhv       0         dc 6.0 ac 1
@@ -24,6 +24,11 @@ op
 let rail_idle_ua = -1e6*i(vrail)
 echo "rail_idle_ua = $&rail_idle_ua"
 
+* The discharge legs conduct while en is low and would pull the stage
+* outputs under a rail held at 6.0 V, which joins stage 4's flying capacitor
+* to it, so the rail is held at 0 V instead.
+alter ven dc = 0
+alter vrail dc = 0
 ac dec 2 10k 1meg
 let rail_cap = -imag(i(vrail))/(2*pi*frequency)
 let rail_pf          = 1e12*rail_cap[4]
