@@ -174,6 +174,7 @@ crossings: all
 	$(call record,crossings,trip,runs/crossings.toml trip,$(CROSSINGS),--samples 0)
 	$(call record,crossings,biasstart,runs/crossings.toml biasstart,$(CROSSINGS),--samples 0)
 	$(call record,crossings,ctrl_gate,runs/crossings.toml ctrl_gate,$(CROSSINGS),--samples 0)
+	$(call record,crossings,discharge,runs/crossings.toml discharge,$(CROSSINGS),--at voc=0$(COMMA)1 --samples 0)
 
 # ============================================================================
 # 300 Hz pulse train on the model

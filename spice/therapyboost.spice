@@ -24,6 +24,11 @@ xcomp   fb vref nbias cmp vdd vss tb_comp
 xsink   istim elec sink_on vdd vss tb_sink
 
 * ============================================================================
+* Discharge while disabled
+* ============================================================================
+xdis    en vhv pump1 pump2 pump3 elec vdd vss tb_discharge
+
+* ============================================================================
 * Rail capacitor
 * ============================================================================
 * Two 1 nF layers in series give 500 pF with no more than half the rail

@@ -1,0 +1,58 @@
+TherapyBoost discharge of a disabled macro
+* ----------------------------------------------------------------------------
+* discharge.sp   rail, pump and electrode emptied after en falls
+* ----------------------------------------------------------------------------
+.include macro_bench.inc
+
+* The control logic runs as co-simulated logic where therapyboost.spice
+* offers it, and at transistor level otherwise.
+.param ctrl_logic = 1
+
+* ============================================================================
+* Run parameters
+* ============================================================================
+* voc = 1 starts the rail at 5 x vdd, above the pump's open-circuit voltage
+* at every corner. pulse = 1 drops en halfway through a full-scale pulse,
+* pulse = 2 just after one, when the double layer holds its most charge.
+.param voc       = 0
+.param pulse     = 0
+.param en_at     = 0.3u
+.param stim_at   = 4u
+.param width     = 20u
+.param from_voc  = {voc}
+.param case      = {pulse}
+.param en_fall   = {case == 0 ? 3u : (case == 1 ? stim_at + width/2 : stim_at + width + 0.2u)}
+.param stim_high = {case == 0 ? 0 : vdd}
+.param vhv_start = {6.0 + from_voc * (5 * vdd - 6.0)}
+.param vhv_step  = {(vhv_start - vdd) / 4}
+.param charge_v  = 0
+
+* ============================================================================
+* Supply and inputs
+* ============================================================================
+ven      en_src    0         pwl(0 0 {en_at} 0 {en_at+1n} {vdd} {en_fall} {vdd} {en_fall+1n} 0)
+vstim    stim_src  0         pwl(0 0 {stim_at} 0 {stim_at+1n} {stim_high} {stim_at+width} {stim_high} {stim_at+width+1n} 0)
+vtest    test_src  0         0
+
+* ============================================================================
+* Electrode model
+* ============================================================================
+racc     vhv       e_access  30k
+rdl      e_access  e_layer   50k
+cdl      e_access  e_layer   1.14n
+vmeas    e_layer   elec      0
+
+.include discharge_watch.inc
+.include stress.inc
+.include discharge_preset.inc
+
+.tran 10n {en_fall+110u} 0 100n
+
+.control
+save v(en) v(elec) v(stim) i(vwatch_vhv) i(vwatch_p1) i(vwatch_p2) i(vwatch_p3) i(vwatch_elec)
+save i(vleak_vhv) i(vleak_p1) i(vleak_p2) i(vleak_p3) i(vleak_elec)
+run
+source $ROOT/benches/discharge.ctl
+source $ROOT/benches/stress.ctl
+.endc
+.end
