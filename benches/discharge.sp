@@ -27,6 +27,12 @@ TherapyBoost discharge of a disabled macro
 .param vhv_step  = {(vhv_start - vdd) / 4}
 .param charge_v  = 0
 
+* With en low the logic is held in reset and the clock gate closed, so the
+* clock reaches nothing that the discharge depends on. It stops 1 us after
+* en falls, which spares the run the kit cells' edges from then on.
+.csparam clk_pulses = {ceil((en_fall + 1u) / 100n)}
+.csparam clk_high   = {vdd}
+
 * ============================================================================
 * Supply and inputs
 * ============================================================================
@@ -49,6 +55,7 @@ vmeas    e_layer   elec      0
 .tran 10n {en_fall+110u} 0 100n
 
 .control
+alter @vclk[pulse] = [ 0 $&clk_high 0 1n 1n 49n 100n $&clk_pulses ]
 save v(en) v(elec) v(stim) i(vwatch_vhv) i(vwatch_p1) i(vwatch_p2) i(vwatch_p3) i(vwatch_elec)
 save i(vleak_vhv) i(vleak_p1) i(vleak_p2) i(vleak_p3) i(vleak_elec)
 run
