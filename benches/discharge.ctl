@@ -8,8 +8,8 @@
 * ============================================================================
 * Times to 0.5 V
 * ============================================================================
+* Each measure below must run, since a failed one would leave an old value.
 let half    = v(vdd)[0] / 2
-let t_fall  = 0
 meas tran t_fall when v(en)=$&half fall=1
 let stress_from = t_fall
 
@@ -33,6 +33,10 @@ print discharge_us
 * ============================================================================
 * Electrode
 * ============================================================================
+* elec at en's fall shows the pulse: near the rail with none, about 2 V in
+* one, and the rail less the double layer just after one.
+meas tran elec_fall_v find v(elec) at=$&t_fall
+print elec_fall_v
 let after   = time ge t_fall
 let elec_min_v = vecmin(v(elec) * after + 100 * (1 - after))
 print elec_min_v
