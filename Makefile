@@ -17,7 +17,7 @@ LOGIC      := build/logic/tb_ctrl.spice
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT     := build/layout/tb_pump_core.gds
 EXTRACTED  := build/extracted/tb_pump_core_merged.spice
-BENCHES    := pulse reg startup trip sink biasstart
+BENCHES    := pulse reg startup trip sink biasstart discharge
 RUNS       := r1 r2 r3 r4 r6 r7 r8 r9
 CROSSINGS  := ss_hot$(COMMA)ff_cold$(COMMA)ff_low$(COMMA)ss_passive$(COMMA)ff_passive
 

@@ -167,7 +167,7 @@ It builds the leaf netlists from the xschem schematics, the logic from its
 SystemVerilog, the layout of the pump core and its extraction, tests the
 project's finger merge, runs `signoff run` on each configuration in
 signoff/, and prints signoff/pending. One bench at one corner runs with
-`make pulse CORNER=ss` (likewise reg, startup, trip, sink and biasstart).
+`make pulse CORNER=ss` (likewise reg, startup, trip, sink, biasstart and discharge).
 `bash .ci/run` on a fresh clone of main (commit 7201b88) with the shared
 folder beside it, an empty HOME and CI=true exited 0 in 2455 s of wall time
 on 8 cores with nothing else running, against an aim of 30 minutes (an
@@ -225,7 +225,7 @@ which is not a sign-off.
 
 | Folder    | Contents                                                            |
 |-----------|---------------------------------------------------------------------|
-| xschem/   | leaf cells: tb_pump_stage, tb_clkdrv, tb_divider, tb_bias, tb_comp, tb_sink |
+| xschem/   | leaf cells: tb_pump_stage, tb_clkdrv, tb_divider, tb_bias, tb_comp, tb_sink, tb_discharge |
 | spice/    | tb_pump_core.spice and therapyboost.spice, hand-written             |
 | rtl/      | tb_ctrl.sv                                                          |
 | model/    | real-number model, its cases and the model bench with its block decks |
