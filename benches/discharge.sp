@@ -4,9 +4,9 @@ TherapyBoost discharge of a disabled macro
 * ----------------------------------------------------------------------------
 .include macro_bench.inc
 
-* The control logic runs as co-simulated logic where therapyboost.spice
-* offers it, and at transistor level otherwise.
-.param ctrl_logic = 1
+* The discharge depends on en and the analog blocks alone, so tb_ctrl runs
+* as logic.
+.include ../spice/tb_control_logic.spice
 
 * ============================================================================
 * Run parameters
