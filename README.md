@@ -91,6 +91,40 @@ up to 0.71 V above their deep n-well (startup, extracted), against a design budg
 hold up to 4.99 V at ff during start-up (extracted), at the edge of the kit's 5.0 V model
 range for a single MIM, which the specification fixes for them.
 
+### 2.1 Discharge while disabled
+
+When en falls, tb_discharge empties pump1 to pump3 and the rail through
+gated res_high_po legs with equal time constants (about 15 us at tt), and
+a back-to-back g5v0d10v5 switch holds elec to the falling rail. The table
+below gives the worst figure of each discharge row at each locked corner,
+from regulation, from a rail at 5 x vdd, and with en dropped during and
+just after a full pulse (`signoff sim signoff/therapyboost.toml discharge
+--corner X`, extracted core, other blocks schematic, tb_ctrl as
+co-simulated logic, doc/runs/discharge.txt). These rows were not yet part
+of a `make check` run.
+
+| Row | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| discharge_time | at most 100 us | 42.66 us | 51.46 us | 34.76 us |
+| discharge_time_pulse | at most 100 us | 36.96 us | 46.12 us | 29.19 us |
+| discharge_leakage | at most 10 nA | 0.085 nA | 0.036 nA | 3.32 nA |
+| discharge_peak | at most 1 mA | 0.315 mA | 0.254 mA | 0.389 mA |
+| discharge_gate | at most 5.0 V | 2.33 V | 2.28 V | 2.30 V |
+| discharge_drain_bias | at most 0.4 V | 0.027 V | 0.028 V | 0.148 V |
+| discharge_well_bias | at most 0.4 V | 0.0002 V | 0.0003 V | 0.0002 V |
+| discharge_elec_min | at least -0.3 V | 0.0047 V | 0.017 V | 0.0014 V |
+
+At the five crossings (runs/crossings.toml, schematic core, same record)
+the slowest discharge is 58.06 us (ff with passives high, from 5 x vdd),
+the largest leg current 0.41 mA, gate stress 2.53 V, drain bias 0.17 V,
+leakage 3.32 nA, and elec stays above 0 V after a full pulse.
+
+The stage-1 flying node fly1_b is left near vdd plus a PMOS threshold
+(2.26 to 2.31 V at 110 us), because its switch to pump1 is gated from fly1_a, which
+stays at vdd. The other flying nodes end under 0.8 V. The bench's
+preset holds en low for 0.3 us before enabling, so the legs take about 2%
+off the preset rail before the run starts, in every whole-macro bench.
+
 ## 3. Production test, model, logic and flow
 
 The production-test sequencer in tb_ctrl counts clock cycles from enable to
