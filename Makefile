@@ -19,7 +19,7 @@ CELL_MODELS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT     := build/layout/tb_pump_core.gds
 EXTRACTED  := build/extracted/tb_pump_core_merged.spice
-BENCHES    := pulse reg startup trip sink biasstart
+BENCHES    := pulse reg startup trip sink biasstart discharge
 RUNS       := r1 r2 r3 r4 r6 r7 r8 r9
 CROSSINGS  := ss_hot$(COMMA)ff_cold$(COMMA)ff_low$(COMMA)ss_passive$(COMMA)ff_passive
 
@@ -197,6 +197,7 @@ crossings: all
 	$(call record,crossings,trip,runs/crossings.toml trip,$(CROSSINGS),--samples 0)
 	$(call record,crossings,biasstart,runs/crossings.toml biasstart,$(CROSSINGS),--samples 0)
 	$(call record,crossings,ctrl_gate,runs/crossings.toml ctrl_gate,$(CROSSINGS),--samples 0)
+	$(call record,crossings,discharge,runs/crossings.toml discharge,$(CROSSINGS),--at voc=0$(COMMA)1 --samples 0)
 
 # ============================================================================
 # Pump current against the rail

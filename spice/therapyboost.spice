@@ -19,7 +19,7 @@ xctrl   clk en bias_ok cmp stim test ckg ready sink_on sout pass done vdd vss tb
 * ============================================================================
 * Pump and regulation loop
 * ============================================================================
-xcore   vdd vss ckg vhv tb_pump_core
+xcore   vdd vss ckg vhv pump1 pump2 pump3 tb_pump_core
 xdiv    vhv fb vss tb_divider
 xbias   en nbias bias_ok vdd vss tb_bias
 xcomp   fb vref nbias cmp vdd vss tb_comp
@@ -28,6 +28,11 @@ xcomp   fb vref nbias cmp vdd vss tb_comp
 * Stimulation sink
 * ============================================================================
 xsink   istim elec sink_on vdd vss tb_sink
+
+* ============================================================================
+* Discharge while disabled
+* ============================================================================
+xdis    en vhv pump1 pump2 pump3 elec vdd vss tb_discharge
 
 * ============================================================================
 * Rail capacitor
