@@ -321,6 +321,9 @@ module logic_bench;
     logic heavy_ready,   heavy_sout,   heavy_pass,   heavy_done;
     logic dead_ready,    dead_sout,    dead_pass,    dead_done;
     logic idle_ready,    idle_sout,    idle_pass,    idle_done;
+    logic open_en      = 1'b0;
+    logic open_test    = 1'b0;
+    logic open_ready,    open_sout,    open_pass,    open_done;
 
     therapyboost_model #(.ILOAD(100e-6)) typical (
         .clk   (clk),
@@ -367,6 +370,29 @@ module logic_bench;
         .sout  (idle_sout),
         .pass  (idle_pass),
         .done  (idle_done)
+    );
+
+    // A part whose discharge leg is open keeps its rail charged while en is
+    // low, as every part did before the discharge legs.
+    therapyboost_model #(.ILOAD(0.0), .R_DISCHARGE(1e15)) open_leg (
+        .clk   (clk),
+        .en    (open_en),
+        .stim  (1'b0),
+        .test  (open_test),
+        .ready (open_ready),
+        .sout  (open_sout),
+        .pass  (open_pass),
+        .done  (open_done)
+    );
+
+    logic_observer open_observer (
+        .clk     (clk),
+        .en      (open_en),
+        .bias_ok (open_leg.ctrl.bias_ok),
+        .ready   (open_ready),
+        .sout    (open_sout),
+        .pass    (open_pass),
+        .done    (open_done)
     );
 
     logic_observer typical_observer (
@@ -515,6 +541,33 @@ module logic_bench;
         $display("  r5_retest_charged_model rail %.3f V when en fell, read %0d, done at edge %0d",
                  retest_rail, idle_observer.word, idle_observer.done_edge);
         @(negedge clk) idle_en = 1'b0;
+
+        // Retest of a part with an open discharge leg: its rail is still
+        // past the trip after 200 ns of en low, so the first settled sample
+        // reads "stop" and the test ends there with pass low.
+        open_test = 1'b1;
+        @(negedge clk) open_en = 1'b1;
+        for (int k = 0; k < 300 && !(open_observer.done_edge >= 0 && open_leg.vhv > open_leg.TRIP_RISE + 0.02); k++)
+            @(posedge clk);
+        retest_rail = open_leg.vhv;
+        @(negedge clk) open_en = 1'b0;
+        #200;
+        @(negedge clk) open_en = 1'b1;
+        for (int k = 0; k < 300 && open_observer.bias_edge < 0; k++) @(posedge clk);
+        if (retest_rail <= open_leg.TRIP_RISE + 0.02) begin
+            ok  = 1'b0;
+            why = $sformatf(" rail %.3f V never passed the trip by 20 mV", retest_rail);
+        end else if (open_observer.bias_edge < 0) begin
+            ok  = 1'b0;
+            why = " bias_ok never rose";
+        end else begin
+            open_observer.judge(open_observer.bias_edge, open_observer.bias_edge,
+                                1'b0, open_observer.bias_edge + 4, ok, why);
+        end
+        report("r18_open_leg_retest_model", ok, why);
+        $display("  r18_open_leg_retest_model rail %.3f V when en fell, read %0d, done at edge %0d",
+                 retest_rail, open_observer.word, open_observer.done_edge);
+        @(negedge clk) open_en = 1'b0;
 
         // 1 mA: the rail settles below the trip, so the count saturates.
         heavy_test = 1'b1;

@@ -2,7 +2,11 @@
 * reenable.sp   enable dropped for 20 us on a regulated rail
 * ----------------------------------------------------------------------------
 .include macro_bench.inc
-.include ../spice/tb_control_gates.spice
+
+* 330 us with tb_ctrl's kit cells at transistor level takes over an hour a
+* run. The rail's rise after release depends on the logic's function, which
+* the co-simulated gate netlist keeps, so this run simulates it as logic.
+.include ../spice/tb_control_logic.spice
 .include macro_preset.inc
 
 .param iload   = 0

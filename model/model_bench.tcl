@@ -158,7 +158,7 @@ close $spiceinit
 set started [clock seconds]
 set pump [run_deck pump benches/pump_core.sp {voc_v rout_kohm clamp_ma}]
 set limit [run_deck pump_limit model/pump_block.sp {limit_ma pump_cap_pf rest_v}]
-set rail [run_deck rail model/rail_cap.sp {rail_pf rail_idle_ua}]
+set rail [run_deck rail model/rail_cap.sp {rail_pf rail_idle_ua discharge_kohm}]
 set front [run_deck front model/front_block.sp {
     trip_rise_v trip_fall_v delay_rise_ns delay_fall_ns bias_ok_us cmp_wake_us
     divider_mohm divider_ratio}]
@@ -191,7 +191,8 @@ set parameters [dict create \
     BIAS_DELAY    [expr {[dict get $front bias_ok_us] * 1e-6}] \
     R_DIVIDER     $divider \
     DIVIDER_RATIO [dict get $front divider_ratio] \
-    R_LEAK        [expr {6.0 / $leak}]]
+    R_LEAK        [expr {6.0 / $leak}] \
+    R_DISCHARGE   [expr {[dict get $rail discharge_kohm] * 1e3}]]
 
 # ============================================================================
 # Model runs
@@ -223,6 +224,7 @@ show pump_cap_pf        [dict get $limit pump_cap_pf]
 show pump_rest_v        [dict get $limit rest_v]
 show rail_pf            [dict get $rail rail_pf]
 show rail_idle_ua       [dict get $rail rail_idle_ua]
+show discharge_kohm     [dict get $rail discharge_kohm]
 show trip_rise_v        [dict get $front trip_rise_v]
 show trip_fall_v        [dict get $front trip_fall_v]
 show cmp_delay_ns       [dict get $front delay_rise_ns]

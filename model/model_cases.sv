@@ -17,6 +17,7 @@ module model_cases #(
     parameter real R_DIVIDER     = 3.07e6,
     parameter real DIVIDER_RATIO = 0.1998,
     parameter real R_LEAK        = 20e6,
+    parameter real R_DISCHARGE   = 22.9e3,
     parameter real ILOAD         = 100e-6
 );
 
@@ -52,7 +53,8 @@ module model_cases #(
         .C_RAIL        (C_RAIL),
         .R_DIVIDER     (R_DIVIDER),
         .DIVIDER_RATIO (DIVIDER_RATIO),
-        .R_LEAK        (R_LEAK)
+        .R_LEAK        (R_LEAK),
+        .R_DISCHARGE   (R_DISCHARGE)
     ) dut (
         .clk   (clk),
         .en    (en),

@@ -19,6 +19,7 @@ module therapyboost_model #(
     parameter real R_DIVIDER     = 3.07e6,      // Ohm, divider string
     parameter real DIVIDER_RATIO = 0.1998,      // fb over vhv
     parameter real R_LEAK        = 20e6,        // Ohm, the rail's other paths to ground
+    parameter real R_DISCHARGE   = 22.9e3,      // Ohm, rail discharge leg while en is low
     parameter real LOAD_KNEE     = 0.15,        // V, compliance of the bench load
     parameter real I_SINK        = 100e-6,      // A, sink current at full scale
     parameter real SINK_KNEE     = 0.5,         // V, sink compliance
@@ -47,6 +48,7 @@ module therapyboost_model #(
     real layer;    // voltage across the double layer
     real i_divider;
     real i_leak;
+    real i_discharge;
     real i_load;
     real i_sink;
     real open_elec;
@@ -143,6 +145,7 @@ module therapyboost_model #(
             // divider, leakage and bench load
             i_divider = vhv / R_DIVIDER;
             i_leak    = vhv / R_LEAK;
+            i_discharge = en === 1'b1 ? 0.0 : vhv / R_DISCHARGE;
             i_load    = ILOAD * $tanh((vhv > 0.0 ? vhv : 0.0) / LOAD_KNEE);
 
             // sink into the electrode, a current above its knee and a resistor below
@@ -153,13 +156,17 @@ module therapyboost_model #(
                 i_sink = I_SINK;
             else
                 i_sink = I_SINK * (open_elec > 0.0 ? open_elec : 0.0) / (SINK_KNEE + R_ACCESS * I_SINK);
-            elec = open_elec - R_ACCESS * i_sink;
+            elec = en === 1'b1 ? open_elec - R_ACCESS * i_sink : vhv;
 
             // rail and double layer
-            // With en low the stages discharge into the rail as it decays,
-            // down to their charge at rest.
-            vhv   = vhv - STEP * (i_divider + i_leak + i_load + i_sink) / C_RAIL;
-            layer = layer + STEP * (i_sink - layer / R_LAYER) / C_LAYER;
+            // With en low the discharge legs empty the stages with the rail,
+            // down to their charge at rest, and the elec switch lets the
+            // double layer relax through the access resistance too.
+            vhv   = vhv - STEP * (i_divider + i_leak + i_discharge + i_load + i_sink) / C_RAIL;
+            if (en === 1'b1)
+                layer = layer + STEP * (i_sink - layer / R_LAYER) / C_LAYER;
+            else
+                layer = layer - STEP * layer * (1.0 / R_LAYER + 1.0 / R_ACCESS) / C_LAYER;
             if (en !== 1'b1 && stages > vhv && stages > V_REST)
                 stages = vhv > V_REST ? vhv : V_REST;
 
