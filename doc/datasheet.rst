@@ -155,8 +155,8 @@ below 255. A trip already present at the first accepted sample means that
 the rail was charged before the test, so the test ends there with pass
 low. After done the count is shifted out on sout, MSB first, one bit on
 each rising clock edge, and the tester samples it on falling edges. sout
-holds the LSB afterwards. en must have been low for at least 7.5 ms before
-a test. A healthy part reads 30 to 130 at 100 uA. The count is the number
+holds the LSB afterwards. en must have been low for at least 100 us (the
+discharge time) before a test. A healthy part reads 30 to 130 at 100 uA. The count is the number
 of rising clock edges from en to the edge that raises done, less four.
 test is captured once at enable, so a change of test while en is high
 waits for the next enable.

@@ -342,3 +342,84 @@ substrate PNP, and the well spacing rules.
        diode device for LVS to match. The review's stage runs with the
        diodes bound the error.
      - startup on the extracted core in CI.
+
+6. Review of the built specification
+====================================
+
+The built design was read as netlists, benches and logic, the pump core's
+current was measured against its rail voltage on the extracted core, the
+main command was started from a fresh clone, and cases that the benches did
+not hold were simulated on a copy with the extracted core. The changed plan
+was then read by a reviewer who had no part in it. No limit was eased.
+
+.. list-table:: Findings of the review of the built specification
+   :header-rows: 1
+   :widths: 5 38 9 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Run
+   * - R17
+     - ``make main`` on a fresh clone ran main_typical's 10 mismatch
+       samples with tb_ctrl's 1109 transistors, 12 to 15 minutes a run.
+     - serious
+     - ``make main`` runs one nominal pulse. pulse includes the controller
+       view spice/tb_control_logic.spice, the gate netlist in Icarus through
+       d_cosim with kit buffers at its ports. reg and startup include the
+       transistor view. ngspice's .if could not choose the view
+       (doc/failures/ctrl-cosim-view.rst).
+     - ``make main`` on a fresh clone, 132 s with other runs on the machine.
+       ``make views`` (doc/runs/views.txt): 2.000272 and 2.000251 nC, ready
+       at 0.8008 and 0.8022 us. CI wall time in the README.
+   * - R18
+     - en falls after regulation: the stages keep about 5 V over a rail
+       near 0 V, stage-4 gates stand 5.13 to 5.27 V over their drains, and
+       elec holds 6 V for milliseconds. A rail switch alone leaves the
+       stages charged and pulls elec to -0.7 V after a pulse.
+     - serious
+     - tb_discharge: gated res_high_po legs with equal time constants from
+       pump1 to pump3 and vhv, and a back-to-back g5v0d10v5 switch from
+       elec to vhv, all driven from en in the vdd domain. The model holds
+       the rail leg and the elec switch. Production test waits 100 us.
+     - Bench discharge in CI, rows discharge_time, discharge_time_pulse,
+       discharge_leakage, discharge_peak, discharge_gate,
+       discharge_drain_bias, discharge_well_bias, discharge_elec_min.
+       Crossings in doc/runs/discharge.txt. ``make r4``. Logic bench cases
+       r5_retest_model and r5_retest_charged_model (listed misses) and
+       r18_open_leg_retest_model.
+   * - R19
+     - Pump core, extracted, into a clamp: the current is flat from 3.0 to
+       5.0 V (0.52, 0.70 and 0.88 mA at ss, tt and ff), so a 1 mA rail cannot
+       settle near 4.4 V.
+     - moderate
+     - None to the circuit. Each transfer stops where the flying-node
+       separation reaches the switch threshold
+       (doc/failures/pump-current-limit.rst). The model keeps its current
+       limit, and the 1 mA rail stays in signoff/pending.
+     - ``make clamp`` (doc/runs/clamp.txt, doc/curve_clamp.png).
+   * - R20
+     - startup, extracted: flying nodes 1.05 V over their n-wells at the
+       first edges, judged by voltage alone.
+     - moderate
+     - startup prints each junction's peak current and charge, the p-well
+       to deep n-well estimate from the kit's diode and the guard-ring bound
+       from the kit's PNP gain. A soft start (slower phase edges) was tried
+       and brought the drain bias to 0.648 V at best, so the budget stays
+       open with three recorded attempts.
+     - startup in CI. doc/failures/pump-startup-junctions.rst.
+   * - R21
+     - Load step, supply step and two electrodes in series, on a copy of the
+       extracted core: 5.914 to 6.086 V, 5.922 to 6.070 V, and 1.9995 to
+       2.0005 nC.
+     - none
+     - None needed.
+     - Not held in the project. The runs were made on a copy.
+   * - R22
+     - A drawn top signed off on Magic's flat extraction loses the tb_ctrl
+       instance that pulse co-simulates.
+     - serious
+     - The top's simulated netlist keeps tb_ctrl as one instance, with the
+       analog blocks and straps from their extractions.
+     - Not built yet: the top is not drawn.

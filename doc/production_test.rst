@@ -25,8 +25,11 @@ each rising clock edge after done. A tester samples sout on falling edges.
 The sequencer's flops are clock-gated while test is low. test is
 synchronised to clk and captured once at release, so a test raised or
 lowered while en is high waits for the next enable. en must have been low
-for at least 7.5 ms (five rail time constants) before a test starts, so that
-the count starts from a discharged rail.
+for at least 100 us before a test starts, so that the count starts from a
+discharged rail. That is the discharge time of tb_discharge, which empties
+the pump's stages and the rail in 35 to 51 us at the locked corners and in
+58 us at the slowest crossing (discharge bench, doc/runs/discharge.txt,
+extracted core at the corners, schematic core at the crossings).
 
 The MSB is on sout from the first rising clock edge after done, and each
 further rising edge shifts out the next bit. sout is low before done and
@@ -126,14 +129,19 @@ The logic bench (benches/logic_bench.sv, run by the bench ``logic``) holds
 a case for each row of the table in section 2, the late and dead bias of
 R10, the three C1 cases, the C4 and C7 cases, en falling mid-count and
 mid-shift, the stim arming cases of R7, and the model cases for a healthy
-part, the 1 mA load and the retests. The R5 retest 50 us after a first
-test does not end in FAIL, because in those 50 us the rail decays about
-0.2 V through the divider, below the falling trip, and the pump refills it
-in a few cycles. That case stays in the bench as a listed miss
-(tests/cases/logic_misses.txt). The hazard is covered by the 7.5 ms rule of
-section 1 and by the tester's count window of 30 to 130. A retest on a
-rail still 20 mV above the rising trip ends at the first settled sample
-with pass low (case r5_retest_charged_model). The reset test
+part, the 1 mA load and the retests. With the discharge path in the model,
+the R5 retest 50 us after a first test finds the rail at 0.08 V, runs a
+whole start-up and passes with a count of 54, where the case expects the
+test to end at once with pass low. The retest on a rail 20 mV above the
+rising trip after 200 ns of en low also fails, because the legs take about
+0.2 V off the rail before the first settled sample, and it reads 3 with
+pass high. Both cases stay in the bench as listed misses
+(tests/cases/logic_misses.txt, signoff/pending). Neither is a hazard once
+en has been low for the discharge time of section 1, and the tester's count
+window of 30 to 130 rejects the short count of a retest that comes sooner.
+A part whose discharge leg is open keeps its rail charged, and its retest
+ends at the first settled sample with pass low (case
+r18_open_leg_retest_model). The reset test
 (benches/logic_reset.sv) runs on the RTL and on the synthesised gate
 netlist and fails on any unknown or floating output.
 

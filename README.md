@@ -152,9 +152,13 @@ lowest point is 5.91 V at tt and it never leaves regulation (`make
 train`, doc/runs/train.txt).
 
 The logic bench (benches/logic_bench.sv, in Icarus around the RTL and the
-model) holds 26 cases. All pass but one, the R5 retest 50 us after a
-first test, which is a listed miss (tests/cases/logic_misses.txt,
-doc/production_test.rst section 4). The reset test finds no unknown or
+model) holds 27 cases. All pass but two listed misses
+(tests/cases/logic_misses.txt, doc/production_test.rst section 4): the R5
+retest 50 us after a first test and the retest on a rail 20 mV past the
+trip after 200 ns of en low. With the discharge legs both find the rail
+emptied or below the falling trip and pass with a short or whole count,
+where the cases expect the test to end at once. A part whose discharge leg
+is open ends its retest at once with pass low (r18_open_leg_retest_model). The reset test finds no unknown or
 floating output on the RTL or on the gate netlist. The stock OpenROAD flow of tb_ctrl
 (flow/tb_ctrl.tcl, ORFS sky130hd, slow and fast corners with a 5% derate)
 routes with 0 violations, a worst setup slack of 0.598 ns and a worst hold slack
@@ -195,7 +199,14 @@ charged rail) runs with
 
     make main
 
-and prints the delivered charge. The tests, which CI runs on every landing,
+and prints the delivered charge. It runs one nominal pulse at tt with the
+pump core extracted and tb_ctrl's gate netlist simulated as logic
+(spice/tb_control_logic.spice, d_cosim with Icarus and kit buffers at every
+port). On a fresh clone it printed charge_nc=2.0003 in 132 s of wall time,
+the build included, while other simulations shared the machine. `make
+views` runs the same pulse with tb_ctrl's kit cells at transistor level
+beside it (doc/runs/views.txt, extracted core): 2.000272 against 2.000251 nC,
+with ready at 0.8008 against 0.8022 us. The tests, which CI runs on every landing,
 run with
 
     make check
@@ -211,7 +222,12 @@ on 8 cores with nothing else running, against an aim of 30 minutes (an
 earlier run of commit 0bf2bdc took 4016 s while a second sign-off run
 shared the machine for its first 30 minutes). The sequencer's registers make
 every whole-macro transient several times slower
-(doc/failures/ctrl-simulation-time.rst). The logic is simulated with
+(doc/failures/ctrl-simulation-time.rst), so pulse, the re-enable run and
+the discharge bench include the co-simulated view of tb_ctrl, and reg,
+startup and the model's block runs include its transistor view
+(spice/tb_control_gates.spice). A deck chooses the view by the file it
+includes, because ngspice's .if breaks the kit's models
+(doc/failures/ctrl-cosim-view.rst). The logic is simulated with
 `method=gear trtol=3` (doc/failures/ctrl-shift-timestep.rst). Longer runs are make targets whose records
 go to doc/runs/:
 
@@ -219,6 +235,7 @@ go to doc/runs/:
 |-----------------|------------------------------------------------------------|
 | make schematic  | pulse, reg and startup on the schematic core               |
 | make pulse100   | pulse at tt over 100 mismatch samples                      |
+| make views      | pulse at tt with each view of tb_ctrl (doc/runs/views.txt) |
 | make crossings  | each block's shortest bench at the corner crossings (doc/crossings.rst) |
 | make r1 to r9   | the design-review runs (doc/review_runs.rst), run before the sequencer |
 | make train      | the model's 300 Hz train at tt (doc/runs/train.txt, doc/train.png) |
