@@ -10,6 +10,7 @@ pump_block
 * The first run holds the rail at 3.0 V through rclamp. Below about 5 V
 * the pump's switches saturate, and its current hardly depends on the rail.
 * The second starts the pump from rest into the rail capacitor at 100 uA.
+* At rest en is low.
 .param rclamp = 1
 .param iload  = 0
 
@@ -21,6 +22,11 @@ vclock  clk   0 pulse(0 {vdd} 20n 1n 1n 49n 100n)
 rclock  clk   ckg 1k
 
 xcore   vdd 0 ckg vhv pump1 pump2 pump3 tb_pump_core
+
+* The discharge legs hold the stage outputs empty at rest, as in the macro,
+* and let go as en rises before the first clock edge.
+ven     en    0 pwl(0 0 10n 0 11n {vdd})
+xdis    en vhv pump1 pump2 pump3 vhv vdd 0 tb_discharge
 
 crail   vhv   0     500p
 rclamp  vhv   clamp {rclamp}
