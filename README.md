@@ -237,7 +237,7 @@ go to doc/runs/:
 | make pulse100   | pulse at tt over 100 mismatch samples                      |
 | make views      | pulse at tt with each view of tb_ctrl (doc/runs/views.txt) |
 | make crossings  | each block's shortest bench at the corner crossings (doc/crossings.rst) |
-| make r1 to r9   | the design-review runs (doc/review_runs.rst), run before the sequencer |
+| make r1 to r9   | the design-review runs (doc/review_runs.rst); r4 rerun with the discharge legs, the others before the sequencer |
 | make train      | the model's 300 Hz train at tt (doc/runs/train.txt, doc/train.png) |
 | make clamp      | the drawn core's current into a 3.0 to 6.0 V clamp at each corner (doc/runs/clamp.txt, doc/curve_clamp.png) |
 | make plots      | the datasheet curves from the last make check (doc/curve_*.png) |
