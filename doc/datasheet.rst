@@ -141,8 +141,16 @@ falls the electrode's double layer relaxes through its own 50 kOhm.
 ----------
 
 With en low, ph is held low and phb high, the bias and comparator are off,
-the logic is held in reset and the sink is off. The rail decays through the
-divider with a time constant of about 1.5 ms.
+the logic is held in reset and the sink is off. tb_discharge then empties
+the three stage outputs and the rail through gated res_high_po legs with
+equal time constants (about 15 us at tt), so no pump device is left with
+more than 2.6 V across its gate. A g5v0d10v5 switch pair holds elec to the
+falling rail, so the electrode's return is emptied too and elec stays above
+0 V with the double layer still charged after a pulse. Every stage output,
+the rail, its mid plate and elec are under 0.5 V within 35 to 51 us at the
+locked corners and within 58 us at the slowest crossing. The stage-1 flying
+node fly1_b is left near vdd plus a PMOS threshold (2.3 V). While en is
+high each leg leaks at most 3.3 nA at 6.6 V and ff.
 
 3.4 Production test
 -------------------
@@ -348,6 +356,14 @@ specification.
    * - Junction forward bias at the first edges after enable (budget 0.4 V)
      - drains up to 1.05 V, n-well to deep n-well up to 0.71 V
      - extracted, startup; open in signoff/pending
+   * - Junction current at start-up, largest flying-node junction and all switch junctions
+     - peak 3.3 mA tt, 1.7 mA ss, 5.4 mA ff; charge 2.1 pC tt, 0.19 pC ss, 11.3 pC ff
+     - extracted, startup (``signoff sim``, before the discharge legs); the
+       p-well to deep n-well current is an estimate from the kit's diode
+       (under 0.4 nA)
+   * - Guard-ring current at start-up, upper bound from the kit's PNP gain
+     - 7.4 mA tt, 2.4 mA ss, 12.1 mA ff
+     - extracted, startup (estimate, before the discharge legs)
 
 The 1 mA figure differs from the 4.4 V of a linear Voc - 1 mA x Rout pump,
 because the pump's current saturates below 5 V. Each transfer ends where the

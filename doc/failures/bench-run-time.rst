@@ -13,9 +13,10 @@ at transistor level. Before this step the same runs took 12 to 15 minutes.
 2. Cause
 --------
 
-Not settled. A 3 us run of reg at tt and 100 uA took the same CPU time with
-and without tb_discharge (192 and 188 s), so the discharge legs do not slow
-the solver. startup now loads its circuit twice, once more with the saved
+Not settled. A 3 us run of reg at tt and 100 uA took about the same CPU
+time with and without tb_discharge (192 and 188 s) and on the code before
+this step (178 s, with more runs beside it), so the solver is no slower a
+step. startup now loads its circuit twice, once more with the saved
 junction currents (scripts/junction_probes.tcl). With the discharge legs,
 the preset rail falls about 2% in the 0.3 us of en low, so reg at 0 uA
 starts with a burst of the pump instead of a skip period.
