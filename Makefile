@@ -23,7 +23,7 @@ BENCHES    := pulse reg startup trip sink biasstart discharge
 RUNS       := r1 r2 r3 r4 r6 r7 r8 r9
 CROSSINGS  := ss_hot$(COMMA)ff_cold$(COMMA)ff_low$(COMMA)ss_passive$(COMMA)ff_passive
 
-.PHONY: all netlists logic layout extracted png plots test check main views crossings pulse100 schematic train clamp $(BENCHES) $(RUNS) clean
+.PHONY: all netlists logic layout extracted png plots test check main views junctions crossings pulse100 schematic train clamp $(BENCHES) $(RUNS) clean
 
 all: netlists logic layout extracted
 
@@ -165,6 +165,13 @@ views: all
 	$(call start,views)
 	$(call record,views,gates,$(REVIEW) pulse_gates,tt)
 	$(call record,views,logic,$(REVIEW) pulse_logic,tt)
+
+# ============================================================================
+# Start-up junction currents
+# ============================================================================
+junctions: all
+	$(call start,junctions)
+	$(call record,junctions,startup,$(REVIEW) startup_junctions,tt$(COMMA)ss$(COMMA)ff)
 
 # ============================================================================
 # Whole-macro rows on the schematic core

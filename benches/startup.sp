@@ -19,16 +19,12 @@ vtest    test_src  0         {vdd}
 * ============================================================================
 .include bench_load.inc
 .include stress.inc
-.include junctions.inc
 
 * At a 5 ns step limit the sequencer's flops took a neighbour's new value
 * during the shift-out, so this bench steps at 1 ns at most.
 .tran 1n 18u
 
 .control
-set core = xdut.xcore
-shell tclsh $ROOT/scripts/junction_probes.tcl xdut.xcore cells.spice run.sp junction_run.sp junction_sum.ctl
-source junction_run.sp
 save v(vhv) v(en) v(ready) v(pass) v(done) v(sout) i(vload)
 run
 
@@ -59,12 +55,8 @@ let done_us     = (t_done - t_en) * 1e6
 let done_cycles = floor((t_done - t_en) / 100e-9 + 0.5)
 print done_us done_cycles count
 
-* Sourcing a file leaves the circuit, so the temperature is read first.
-let junction_temp = @rclk[temp]
-let stress_from  = 0
-let stress_until = t_ready
+let stress_from = 0
 source $ROOT/benches/stress.ctl
-source $ROOT/benches/junctions.ctl
 
 * curves for the datasheet, on the print step
 linearize v(vhv) v(ready) v(done)

@@ -16,13 +16,17 @@ at transistor level. Before this step the same runs took 12 to 15 minutes.
 Not settled. A 3 us run of reg at tt and 100 uA took about the same CPU
 time with and without tb_discharge (192 and 188 s) and on the code before
 this step (178 s, with more runs beside it), so the solver is no slower a
-step. startup now loads its circuit twice, once more with the saved
-junction currents (scripts/junction_probes.tcl). With the discharge legs,
+step. startup loaded its circuit twice, once more with the saved junction
+currents (scripts/junction_probes.tcl), and those runs took 23 to 26
+minutes beside other runs before the discharge legs, against about 12
+minutes without them. With the discharge legs,
 the preset rail falls about 2% in the 0.3 us of en low, so reg at 0 uA
 starts with a burst of the pump instead of a skip period.
 
 3. Fix
 ------
 
-reg and startup have a 60 minute limit. The cause is to be found before the
+reg and startup have a 60 minute limit, and the junction probes moved from
+CI's startup to benches/startup_junctions.sp (``make junctions``), so
+startup is again the bench it was before them. The cause is to be found before the
 top is drawn, because R22 needs the whole-macro runs timed again.

@@ -86,10 +86,13 @@ sink_body.patch) and the counter fault (tests/faults/counter_wrap.patch).
 Start-up from enable forward-biases junctions of the pump for the first few
 clock edges: the flying nodes rise up to 1.05 V above their PMOS n-wells and the n-wells
 up to 0.71 V above their deep n-well (startup, extracted), against a design budget of
-0.4 V. The same runs print each junction's peak current and charge: the
-flying-node junctions peak at 1.7 to 5.4 mA and pass 0.13 to 10.6 pC in all
-(ss to ff), and the current that the guard ring can collect is bounded by
-2.4 to 12.1 mA (an estimate from the kit's PNP gain). This budget is open in
+0.4 V. The startup bench with the junction probes, now `make junctions`
+(benches/startup_junctions.sp), prints each junction's peak current and
+charge. Run by `signoff sim` on the extracted core before the discharge
+legs were added, it gave flying-node junction peaks of 1.7 to 5.4 mA and
+0.13 to 10.6 pC in all (ss to ff), and bounded the current that the guard
+ring can collect by 2.4 to 12.1 mA (an estimate from the kit's PNP gain).
+`make junctions` has not been run since the discharge legs. This budget is open in
 signoff/pending (doc/failures/pump-startup-junctions.rst). The stage 4 flying capacitors
 hold up to 4.99 V at ff during start-up (extracted), at the edge of the kit's 5.0 V model
 range for a single MIM, which the specification fixes for them.
@@ -236,6 +239,7 @@ go to doc/runs/:
 | make schematic  | pulse, reg and startup on the schematic core               |
 | make pulse100   | pulse at tt over 100 mismatch samples                      |
 | make views      | pulse at tt with each view of tb_ctrl (doc/runs/views.txt) |
+| make junctions  | startup with every junction's current and charge, every corner (not yet run as a target) |
 | make crossings  | each block's shortest bench at the corner crossings (doc/crossings.rst) |
 | make r1 to r9   | the design-review runs (doc/review_runs.rst); r4 rerun with the discharge legs, the others before the sequencer |
 | make train      | the model's 300 Hz train at tt (doc/runs/train.txt, doc/train.png) |
