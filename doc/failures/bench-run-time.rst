@@ -4,7 +4,7 @@ Run time of reg and startup in CI
 1. Failure
 ----------
 
-In the CI run of commit 2f2570f (``bash .ci/run`` on a fresh clone, eight
+In the CI run of commit 62caa39 (``bash .ci/run`` on a fresh clone, eight
 simulations on the eight cores), reg at tt and ff with 0 uA and startup at
 tt and ss passed their 30 minute limit and gave no figures, and reg at ss
 with 0 uA finished after 30 minutes. Both benches keep tb_ctrl's kit cells

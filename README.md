@@ -223,7 +223,16 @@ signoff/, and prints signoff/pending. One bench at one corner runs with
 folder beside it, an empty HOME and CI=true exited 0 in 2455 s of wall time
 on 8 cores with nothing else running, against an aim of 30 minutes (an
 earlier run of commit 0bf2bdc took 4016 s while a second sign-off run
-shared the machine for its first 30 minutes). The sequencer's registers make
+shared the machine for its first 30 minutes). The run of commit 62caa39,
+with tb_discharge in the macro and the co-simulated pulse, did not pass:
+tb_pump_core gave SIGNOFF PASS, but in therapyboost.toml reg at tt and ff
+with 0 uA and startup at every corner passed their 30 minute limit, so
+rail_min, rail_max, startup and test_pass were not measured (spec 25 of 29
+items in 3092 s). Every other row was met, the discharge rows included.
+reg and startup now have 60 minutes, and startup no longer carries the
+junction probes (doc/failures/bench-run-time.rst). No CI run of the later
+commits had finished when this was written, so the present wall time is
+not recorded. The sequencer's registers make
 every whole-macro transient several times slower
 (doc/failures/ctrl-simulation-time.rst), so pulse, the re-enable run and
 the discharge bench include the co-simulated view of tb_ctrl, and reg,
