@@ -19,7 +19,10 @@ this step (178 s, with more runs beside it), so the solver is no slower a
 step. startup loaded its circuit twice, once more with the saved junction
 currents (scripts/junction_probes.tcl), and those runs took 23 to 26
 minutes beside other runs before the discharge legs, against about 12
-minutes without them. With the discharge legs,
+minutes without them. The 30 minute limit was set when the sequencer
+was added, before the logic was simulated with trtol = 3, and reg at 0 uA
+shows the same trips as in its earlier records (doc/runs/r2.txt), so these
+runs were probably already near their limit. With the discharge legs,
 the preset rail falls about 2% in the 0.3 us of en low, so reg at 0 uA
 starts with a burst of the pump instead of a skip period.
 
