@@ -228,7 +228,8 @@ with tb_discharge in the macro and the co-simulated pulse, did not pass:
 tb_pump_core gave SIGNOFF PASS, but in therapyboost.toml reg at tt and ff
 with 0 uA and startup at every corner passed their 30 minute limit, so
 rail_min, rail_max, startup and test_pass were not measured (spec 25 of 29
-items in 3092 s). Every other row was met, the discharge rows included.
+items in 3092 s, faults 4 of 4, exit 2 after 4490 s of wall time). Every
+other row was met, the discharge rows included.
 reg and startup now have 60 minutes, and startup no longer carries the
 junction probes (doc/failures/bench-run-time.rst). No CI run of the later
 commits had finished when this was written, so the present wall time is
