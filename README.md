@@ -231,9 +231,9 @@ rail_min, rail_max, startup and test_pass were not measured (spec 25 of 29
 items in 3092 s, faults 4 of 4, exit 2 after 4490 s of wall time). Every
 other row was met, the discharge rows included.
 reg and startup now have 60 minutes, and startup no longer carries the
-junction probes (doc/failures/bench-run-time.rst). No CI run of the later
-commits had finished when this was written, so the present wall time is
-not recorded. The sequencer's registers make
+junction probes (doc/failures/bench-run-time.rst). CI at the landing of
+commit 718f74c passed in 4756 s of wall time, against the aim of 30
+minutes, with reg and startup the longest runs. The sequencer's registers make
 every whole-macro transient several times slower
 (doc/failures/ctrl-simulation-time.rst), so pulse, the re-enable run and
 the discharge bench include the co-simulated view of tb_ctrl, and reg,
