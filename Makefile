@@ -17,8 +17,9 @@ LOGIC      := build/logic/tb_ctrl.spice
 COSIM      := build/logic/tb_ctrl_cosim.vvp
 CELL_MODELS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT     := build/layout/tb_pump_core.gds
-EXTRACTED  := build/extracted/tb_pump_core_merged.spice
+DRAWN      := $(basename $(notdir $(wildcard layout/*.tcl)))
+LAYOUT     := $(DRAWN:%=build/layout/%.gds)
+EXTRACTED  := $(DRAWN:%=build/extracted/%_merged.spice)
 BENCHES    := pulse reg startup trip sink biasstart discharge
 RUNS       := r1 r2 r3 r4 r6 r7 r8 r9
 CROSSINGS  := ss_hot$(COMMA)ff_cold$(COMMA)ff_low$(COMMA)ss_passive$(COMMA)ff_passive
@@ -59,24 +60,25 @@ $(COSIM): build/logic/tb_ctrl.v benches/tb_ctrl_cosim.sv
 	    $(CELL_MODELS)/primitives.v $(CELL_MODELS)/sky130_fd_sc_hd.v
 
 # ============================================================================
-# Layout of the pump core
+# Layouts of the drawn blocks
 # ============================================================================
 layout: $(LAYOUT)
 
 # Magic exits 0 after a Tcl error, so the old GDS goes first and the new one
 # is tested.
-$(LAYOUT): layout/tb_pump_core.tcl
+build/layout/%.gds: layout/%.tcl
 	@mkdir -p $(@D)
 	@rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tb_pump_core.tcl > $(@D)/magic.log 2>&1
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(@D)/$*.log 2>&1
 	@test -s $@
 
-# Magic's flat extraction, with its parallel fingers merged for simulation
+# Magic's flat extraction, with its parallel fingers merged for simulation.
+# Each drawn block has a configuration of its own named after it.
 extracted: $(EXTRACTED)
 
-$(EXTRACTED): $(LAYOUT) $(NETLISTS) spice/tb_pump_core.spice scripts/merge_fingers.tcl
-	signoff extract signoff/tb_pump_core.toml tb_pump_core
-	tclsh scripts/merge_fingers.tcl build/extracted/tb_pump_core.spice $@
+build/extracted/%_merged.spice: build/layout/%.gds signoff/%.toml $(NETLISTS) $(wildcard spice/*.spice) scripts/merge_fingers.tcl
+	signoff extract signoff/$*.toml $*
+	tclsh scripts/merge_fingers.tcl build/extracted/$*.spice $@
 
 png: doc/tb_pump_core_layout.png
 
