@@ -7,7 +7,12 @@
 # then simulates five times slower than its schematic. Fingers with the same
 # model, size, gate, bulk and pair of source and drain nodes are written as
 # one instance with m, whose junction areas and perimeters are the mean per
-# finger on each node. Capacitors and every other line pass unchanged.
+# finger on each node. Parallel capacitors of one size merge likewise, and
+# resistors and every other line pass unchanged.
+#
+# The kit scales a device's mismatch by 1/sqrt(w l mult), and m alone would
+# give the merged fingers the spread of one finger. A merged transistor
+# therefore carries mult equal to m.
 
 if {[llength $argv] != 2} {
     puts stderr "usage: tclsh merge_fingers.tcl IN OUT"
@@ -48,6 +53,12 @@ foreach line $lines {
         exit 1
     }
     set size [list [dict get $params w] [dict get $params l]]
+
+    # Resistors, with their body as a third node
+    if {[llength $nodes] == 3 && [string match *res_* $model]} {
+        lappend kept [list line $line]
+        continue
+    }
 
     # Capacitors and two-terminal devices
     if {[llength $nodes] == 2} {
@@ -117,6 +128,6 @@ foreach item $kept {
         if {$drain eq $source} { set total [expr {$total / 2.0}] }
         lappend fields "$name=[format %.6g [expr {$total / $count}]]"
     }
-    puts $handle "[dict get $device name] $drain $gate $source $bulk $model [join $fields] w=$width l=$length m=$count"
+    puts $handle "[dict get $device name] $drain $gate $source $bulk $model [join $fields] w=$width l=$length mult=$count m=$count"
 }
 close $handle
