@@ -27,24 +27,7 @@ xcore   vdd vss ckg vhv pump1 pump2 pump3 tb_pump_core
 xdiv    vhv fb vss tb_divider
 xsink   istim elec sink_on vdd vss tb_sink
 xdis    en vhv pump1 pump2 pump3 elec vdd vss tb_discharge
-xrail_top1  vhv  mid  sky130_fd_pr__cap_mim_m3_2 w=250 l=250
-xrail_top2  vhv  mid  sky130_fd_pr__cap_mim_m3_2 w=250 l=250
-xrail_top3  vhv  mid  sky130_fd_pr__cap_mim_m3_2 w=250 l=250
-xrail_top4  vhv  mid  sky130_fd_pr__cap_mim_m3_2 w=250 l=250
-xrail_top5  vhv  mid  sky130_fd_pr__cap_mim_m3_2 w=250 l=250
-xrail_top6  vhv  mid  sky130_fd_pr__cap_mim_m3_2 w=250 l=250
-xrail_top7  vhv  mid  sky130_fd_pr__cap_mim_m3_2 w=250 l=250
-xrail_top8  vhv  mid  sky130_fd_pr__cap_mim_m3_2 w=250 l=250
-xrail_bot1  mid  vss  sky130_fd_pr__cap_mim_m3_1 w=250 l=250
-xrail_bot2  mid  vss  sky130_fd_pr__cap_mim_m3_1 w=250 l=250
-xrail_bot3  mid  vss  sky130_fd_pr__cap_mim_m3_1 w=250 l=250
-xrail_bot4  mid  vss  sky130_fd_pr__cap_mim_m3_1 w=250 l=250
-xrail_bot5  mid  vss  sky130_fd_pr__cap_mim_m3_1 w=250 l=250
-xrail_bot6  mid  vss  sky130_fd_pr__cap_mim_m3_1 w=250 l=250
-xrail_bot7  mid  vss  sky130_fd_pr__cap_mim_m3_1 w=250 l=250
-xrail_bot8  mid  vss  sky130_fd_pr__cap_mim_m3_1 w=250 l=250
-xbleed_top  vhv  mid  vss  sky130_fd_pr__res_high_po w=0.35 l=20000
-xbleed_bot  mid  vss  vss  sky130_fd_pr__res_high_po w=0.35 l=20000
+xrail   vhv  mid  vss  tb_railcap
 .ends discharge_block
 
 * ============================================================================

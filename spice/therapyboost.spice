@@ -37,28 +37,7 @@ xdis    en vhv pump1 pump2 pump3 elec vdd vss tb_discharge
 * ============================================================================
 * Rail capacitor
 * ============================================================================
-* Two 1 nF layers in series give 500 pF with no more than half the rail
-* across either plate pair. Each layer is eight 125 pF blocks.
-xrail_top1  vhv  mid  sky130_fd_pr__cap_mim_m3_2 w=250 l=250
-xrail_top2  vhv  mid  sky130_fd_pr__cap_mim_m3_2 w=250 l=250
-xrail_top3  vhv  mid  sky130_fd_pr__cap_mim_m3_2 w=250 l=250
-xrail_top4  vhv  mid  sky130_fd_pr__cap_mim_m3_2 w=250 l=250
-xrail_top5  vhv  mid  sky130_fd_pr__cap_mim_m3_2 w=250 l=250
-xrail_top6  vhv  mid  sky130_fd_pr__cap_mim_m3_2 w=250 l=250
-xrail_top7  vhv  mid  sky130_fd_pr__cap_mim_m3_2 w=250 l=250
-xrail_top8  vhv  mid  sky130_fd_pr__cap_mim_m3_2 w=250 l=250
-xrail_bot1  mid  vss  sky130_fd_pr__cap_mim_m3_1 w=250 l=250
-xrail_bot2  mid  vss  sky130_fd_pr__cap_mim_m3_1 w=250 l=250
-xrail_bot3  mid  vss  sky130_fd_pr__cap_mim_m3_1 w=250 l=250
-xrail_bot4  mid  vss  sky130_fd_pr__cap_mim_m3_1 w=250 l=250
-xrail_bot5  mid  vss  sky130_fd_pr__cap_mim_m3_1 w=250 l=250
-xrail_bot6  mid  vss  sky130_fd_pr__cap_mim_m3_1 w=250 l=250
-xrail_bot7  mid  vss  sky130_fd_pr__cap_mim_m3_1 w=250 l=250
-xrail_bot8  mid  vss  sky130_fd_pr__cap_mim_m3_1 w=250 l=250
-
-* Mid-plate bleeder, about 20 MOhm a side (0.15 uA from a 6 V rail)
-xbleed_top  vhv  mid  vss  sky130_fd_pr__res_high_po w=0.35 l=20000
-xbleed_bot  mid  vss  vss  sky130_fd_pr__res_high_po w=0.35 l=20000
+xrail   vhv mid vss tb_railcap
 
 * ============================================================================
 * Estimated wire loads
