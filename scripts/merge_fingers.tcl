@@ -48,17 +48,18 @@ foreach line $lines {
             exit 1
         }
     }
+
+    # Resistors, with their body as a third node and some with no w
+    if {[llength $nodes] == 3 && [string match *res_* $model]} {
+        lappend kept [list line $line]
+        continue
+    }
+
     if {$model eq "" || ![dict exists $params w] || ![dict exists $params l]} {
         puts stderr "merge_fingers: cannot read '$line'"
         exit 1
     }
     set size [list [dict get $params w] [dict get $params l]]
-
-    # Resistors, with their body as a third node
-    if {[llength $nodes] == 3 && [string match *res_* $model]} {
-        lappend kept [list line $line]
-        continue
-    }
 
     # Capacitors and two-terminal devices
     if {[llength $nodes] == 2} {

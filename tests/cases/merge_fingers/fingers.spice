@@ -7,5 +7,6 @@ X3 b g vss vss sky130_fd_pr__nfet_01v8 ad=0.5 pd=3.0 as=0.5 ps=3.0 w=1 l=0.15
 X4 a b sky130_fd_pr__cap_mim_m3_1 l=30 w=30
 X5 a b sky130_fd_pr__cap_mim_m3_1 l=30 w=30
 X6 a b vss sky130_fd_pr__res_high_po w=1.41 l=665
+X7 b vss vss sky130_fd_pr__res_high_po_0p35 l=20.00091k
 C0 a vss 1.5f
 .ends
