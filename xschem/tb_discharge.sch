@@ -33,7 +33,7 @@ since the gates below hold only 50 um of thick oxide.} 220 -720 0 0 0.2 0.2 {}
 T {----------------------------------------
 DISCHARGE LEGS
 ----------------------------------------} 600 -920 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 620 -760 0 0 {name=Rrail W=2.85 L=240 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 620 -760 0 0 {name=Rrail L=240 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 620 -790 0 0 {name=l9 lab=vhv}
 C {devices/lab_pin.sym} 620 -730 0 0 {name=l10 lab=rail_leg}
 C {devices/lab_pin.sym} 600 -760 0 0 {name=l11 lab=vss}
@@ -42,7 +42,7 @@ C {devices/lab_pin.sym} 620 -590 0 0 {name=l12 lab=rail_leg}
 C {devices/lab_pin.sym} 620 -530 0 0 {name=l13 lab=vss}
 C {devices/lab_pin.sym} 580 -560 0 0 {name=l14 lab=disabled}
 C {devices/lab_pin.sym} 620 -560 0 0 {name=l15 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1020 -760 0 0 {name=Rpump3 W=0.69 L=380 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1020 -760 0 0 {name=Rpump3 L=380 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1020 -790 0 0 {name=l16 lab=pump3}
 C {devices/lab_pin.sym} 1020 -730 0 0 {name=l17 lab=pump3_leg}
 C {devices/lab_pin.sym} 1000 -760 0 0 {name=l18 lab=vss}
@@ -51,7 +51,7 @@ C {devices/lab_pin.sym} 1020 -590 0 0 {name=l19 lab=pump3_leg}
 C {devices/lab_pin.sym} 1020 -530 0 0 {name=l20 lab=vss}
 C {devices/lab_pin.sym} 980 -560 0 0 {name=l21 lab=disabled}
 C {devices/lab_pin.sym} 1020 -560 0 0 {name=l22 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1420 -760 0 0 {name=Rpump2 W=0.69 L=400 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1420 -760 0 0 {name=Rpump2 L=400 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1420 -790 0 0 {name=l23 lab=pump2}
 C {devices/lab_pin.sym} 1420 -730 0 0 {name=l24 lab=pump2_leg}
 C {devices/lab_pin.sym} 1400 -760 0 0 {name=l25 lab=vss}
@@ -60,7 +60,7 @@ C {devices/lab_pin.sym} 1420 -590 0 0 {name=l26 lab=pump2_leg}
 C {devices/lab_pin.sym} 1420 -530 0 0 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 1380 -560 0 0 {name=l28 lab=disabled}
 C {devices/lab_pin.sym} 1420 -560 0 0 {name=l29 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1820 -760 0 0 {name=Rpump1 W=0.69 L=380 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1820 -760 0 0 {name=Rpump1 L=380 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1820 -790 0 0 {name=l30 lab=pump1}
 C {devices/lab_pin.sym} 1820 -730 0 0 {name=l31 lab=pump1_leg}
 C {devices/lab_pin.sym} 1800 -760 0 0 {name=l32 lab=vss}
