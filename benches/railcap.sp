@@ -23,8 +23,8 @@ xdut    vhv mid 0 tb_railcap
 tran 20n 60u
 meas tran ramp_ua  avg i(vramp) from=3u to=5u
 let rail_pf = -ramp_ua / 1e6 * 1e12
-meas tran mid_v    find v(mid) at=60u
-meas tran rail_v   find v(vhv) at=60u
+meas tran mid_v    find v(mid) at=50u
+meas tran rail_v   find v(vhv) at=50u
 let mid_ratio = mid_v / rail_v
 echo "rail_pf = $&rail_pf"
 echo "mid_ratio = $&mid_ratio"

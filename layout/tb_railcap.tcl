@@ -59,6 +59,7 @@ proc stack {x y top} {
     contact via1 m1 0.03 m2 0.03 $x $y 0.26
     if {$top eq "m2"} return
     contact via2 m2 0.045 m3 0.025 $x $y 0.28
+    rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
     if {$top eq "m3"} return
     contact via3 m3 0.03 m4 0.005 $x $y 0.32
     if {$top eq "m4"} return
@@ -93,13 +94,15 @@ proc place {cell x y} {
 # Each unit comes with a strip on its right that lifts the bottom plate to
 # the metal above. Stacked, that strip would join the two layers' plates,
 # so it is cut away, and full sheets of met3, met4 and met5 join the plates
-# instead.
-device lower_unit sky130_fd_pr__cap_mim_m3_1 w 30 l 30
+# instead. The upper unit's contacts may not stand over the lower unit's,
+# so the lower unit contacts its plate on the left 40% and the upper unit
+# on the right 40%.
+device lower_unit sky130_fd_pr__cap_mim_m3_1 w 30 l 30 ccov +40
 box values 15.3um -15.5um 16.1um 15.5um
 erase via3
 erase m4
 
-device upper_unit sky130_fd_pr__cap_mim_m3_2 w 30 l 30
+device upper_unit sky130_fd_pr__cap_mim_m3_2 w 30 l 30 ccov -40
 box values 15.1um -15.6um 17.0um 15.6um
 erase via4
 erase m5
