@@ -52,11 +52,11 @@ C {devices/lab_pin.sym} 660 -230 0 0 {name=l25 lab=mirror}
 C {devices/lab_pin.sym} 620 -200 0 0 {name=l26 lab=core}
 C {devices/lab_pin.sym} 660 -170 0 0 {name=l27 lab=source}
 C {devices/lab_pin.sym} 660 -200 0 0 {name=l28 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 160 40 0 0 {name=R1 W=1 L=133 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 160 40 0 0 {name=R1 L=85.8 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 160 10 0 0 {name=l29 lab=source}
 C {devices/lab_pin.sym} 160 70 0 0 {name=l30 lab=vss}
 C {devices/lab_pin.sym} 140 40 0 0 {name=l31 lab=vss}
-T {1.4 uA at tt, 1.1 at ss, 2.0 at ff} 190 -20 0 0 0.2 0.2 {}
+T {1.4 uA at tt, 1.1 at ss, 2.0 at ff. 42.6 kOhm at tt, the value of the earlier W 1 L 133 in the fixed-width model the layout generator draws} 190 -20 0 0 0.2 0.2 {}
 T {----------------------------------------
 OUTPUT REFERENCE
 ----------------------------------------} 900 -560 0 0 0.3 0.3 {}
@@ -74,11 +74,11 @@ T {nbias reference: nfet_01v8 W 2 L 4 at the core current. tb_comp mirrors it wi
 T {----------------------------------------
 CURRENT CHECK
 ----------------------------------------} 1200 -560 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 -400 0 0 {name=R2 W=0.5 L=1890 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1200 -400 0 0 {name=R2 L=1114.6 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 -430 0 0 {name=l40 lab=vdd}
 C {devices/lab_pin.sym} 1200 -370 0 0 {name=l41 lab=check}
 C {devices/lab_pin.sym} 1180 -400 0 0 {name=l42 lab=vss}
-T {1.2 MOhm, bias_ok threshold near half the nominal current. Same poly as R1, so the fraction does not move with sheet resistance} 1230 -460 0 0 0.2 0.2 {}
+T {1.2 MOhm, bias_ok threshold near half the nominal current. Same poly as R1, so the fraction does not move with sheet resistance. 0.35 um wide for the least area} 1230 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 -200 0 0 {name=M10 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -230 0 0 {name=l43 lab=check}
 C {devices/lab_pin.sym} 1180 -200 0 0 {name=l44 lab=nbias}
