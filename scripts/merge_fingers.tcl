@@ -19,6 +19,17 @@ if {[llength $argv] != 2} {
     exit 2
 }
 lassign $argv in_path out_path
+# A SPICE number with its scale suffix (Magic writes 1.11178k)
+proc number {text} {
+    if {[regexp -nocase {^([-+0-9.eE]+?)(meg|[tgkmunpf])?$} $text -> value suffix]} {
+        set scale [dict create t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15]
+        if {$suffix eq ""} { return [expr {double($value)}] }
+        return [expr {$value * [dict get $scale [string tolower $suffix]]}]
+    }
+    puts stderr "merge_fingers: cannot read the number '$text'"
+    exit 1
+}
+
 set handle [open $in_path]
 set lines [split [read $handle] "\n"]
 close $handle
@@ -93,8 +104,8 @@ foreach line $lines {
             area [dict create $drain 0.0 $source 0.0] perimeter [dict create $drain 0.0 $source 0.0]]
     }
     dict incr group($key) count
-    foreach {node area perimeter} [list $drain [dict get $params ad] [dict get $params pd] \
-                                        $source [dict get $params as] [dict get $params ps]] {
+    foreach {node area perimeter} [list $drain [number [dict get $params ad]] [number [dict get $params pd]] \
+                                        $source [number [dict get $params as]] [number [dict get $params ps]]] {
         dict set group($key) area $node [expr {[dict get $group($key) area $node] + $area}]
         dict set group($key) perimeter $node [expr {[dict get $group($key) perimeter $node] + $perimeter}]
     }

@@ -20,6 +20,10 @@ check() {
 name="known answer"
 check bash -c "tclsh scripts/merge_fingers.tcl $cases/fingers.spice $work/merged.spice && diff -u $cases/expected.spice $work/merged.spice"
 
+# Magic writes large perimeters with a scale suffix (1.11178k).
+name="scale suffix"
+check bash -c "tclsh scripts/merge_fingers.tcl $cases/suffix.spice $work/merged.spice && diff -u $cases/suffix_expected.spice $work/merged.spice"
+
 # A missing input and a device with no source area must both fail.
 name="missing input"
 check bash -c "! tclsh scripts/merge_fingers.tcl $cases/none.spice $work/none.spice 2>/dev/null"
