@@ -137,7 +137,7 @@ L 0.5 lost the ratio to DIBL. Body on output_drain in their own p-well over deep
 so impact-ionisation current returns through the mirror} 630 -800 0 0 0.2 0.2 {}
 T {ten mirror units, each a copy of Min} 630 -500 0 0 0.2 0.2 {}
 T {Units carry plain names, not a vector name: ngspice reads @m device currents
-only for names without brackets, and the sink bench reads isub of each cascode} 630 -460 0 0 0.2 0.2 {}
+only for names without brackets, and the schematic-only sink deck reads isub of each cascode} 630 -460 0 0 0.2 0.2 {}
 T {----------------------------------------
 CASCODE BIAS
 ----------------------------------------} 0 -400 0 0 0.3 0.3 {}
@@ -181,20 +181,46 @@ T {vcb = Vgs of a cascode replica at the output current density plus the drop of
 Mhb has its own p-well, body on source. Three pfet copies (3 uA) restore vcb
 within a few us of each turn-on} 710 -340 0 0 0.2 0.2 {}
 T {triode, gate on vcb: output_drain sits 70 to 160 mV above vdsat} 710 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 940 -200 0 0 {name=C1 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 940 -230 0 0 {name=l117 lab=vcb}
-C {devices/lab_pin.sym} 940 -170 0 0 {name=l118 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 -200 0 0 {name=C2 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1060 -230 0 0 {name=l119 lab=vcb}
-C {devices/lab_pin.sym} 1060 -170 0 0 {name=l120 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1180 -200 0 0 {name=C3 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1180 -230 0 0 {name=l121 lab=vcb}
-C {devices/lab_pin.sym} 1180 -170 0 0 {name=l122 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -200 0 0 {name=C4 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1300 -230 0 0 {name=l123 lab=vcb}
-C {devices/lab_pin.sym} 1300 -170 0 0 {name=l124 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 940 -200 0 0 {name=C1 model=cap_mim_m3_1 W=28.8 L=28.8 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 940 -230 0 0 {name=l161 lab=vcb}
+C {devices/lab_pin.sym} 940 -170 0 0 {name=l162 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 -200 0 0 {name=C2 model=cap_mim_m3_1 W=28.8 L=28.8 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 -230 0 0 {name=l163 lab=vcb}
+C {devices/lab_pin.sym} 1060 -170 0 0 {name=l164 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1180 -200 0 0 {name=C3 model=cap_mim_m3_1 W=28.8 L=28.8 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1180 -230 0 0 {name=l165 lab=vcb}
+C {devices/lab_pin.sym} 1180 -170 0 0 {name=l166 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -200 0 0 {name=C4 model=cap_mim_m3_1 W=28.8 L=28.8 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 -230 0 0 {name=l167 lab=vcb}
+C {devices/lab_pin.sym} 1300 -170 0 0 {name=l168 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1420 -200 0 0 {name=C5 model=cap_mim_m3_1 W=28.8 L=28.8 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1420 -230 0 0 {name=l169 lab=vcb}
+C {devices/lab_pin.sym} 1420 -170 0 0 {name=l170 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1540 -200 0 0 {name=C6 model=cap_mim_m3_1 W=28.8 L=28.8 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1540 -230 0 0 {name=l171 lab=vcb}
+C {devices/lab_pin.sym} 1540 -170 0 0 {name=l172 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1660 -200 0 0 {name=C7 model=cap_mim_m3_1 W=28.8 L=28.8 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1660 -230 0 0 {name=l173 lab=vcb}
+C {devices/lab_pin.sym} 1660 -170 0 0 {name=l174 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1780 -200 0 0 {name=C8 model=cap_mim_m3_1 W=28.8 L=28.8 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1780 -230 0 0 {name=l175 lab=vcb}
+C {devices/lab_pin.sym} 1780 -170 0 0 {name=l176 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 -200 0 0 {name=C9 model=cap_mim_m3_1 W=28.8 L=28.8 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1900 -230 0 0 {name=l177 lab=vcb}
+C {devices/lab_pin.sym} 1900 -170 0 0 {name=l178 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2020 -200 0 0 {name=C10 model=cap_mim_m3_1 W=28.8 L=28.8 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 -230 0 0 {name=l179 lab=vcb}
+C {devices/lab_pin.sym} 2020 -170 0 0 {name=l180 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2140 -200 0 0 {name=C11 model=cap_mim_m3_1 W=28.8 L=28.8 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2140 -230 0 0 {name=l181 lab=vcb}
+C {devices/lab_pin.sym} 2140 -170 0 0 {name=l182 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2260 -200 0 0 {name=C12 model=cap_mim_m3_1 W=28.8 L=28.8 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2260 -230 0 0 {name=l183 lab=vcb}
+C {devices/lab_pin.sym} 2260 -170 0 0 {name=l184 lab=vss}
 T {about 20 pF: the cascode gates and their coupling to elec
-draw 1.1 to 1.4 pC from vcb at each turn-on} 910 -120 0 0 0.2 0.2 {}
+draw 1.1 to 1.4 pC from vcb at each turn-on. Twelve units of 28.8 um,
+the largest square the layout generator draws, replace four of 50 um
+(20.17 against 20.15 pF)} 910 -120 0 0 0.2 0.2 {}
 T {----------------------------------------
 SWITCH
 ----------------------------------------} 0 20 0 0 0.3 0.3 {}
