@@ -26,24 +26,12 @@ xdut      istim elec on vdd 0 tb_sink
 * ============================================================================
 .control
 save i(velec) v(vdd) v(istim) v(xdut.vcb) v(xdut.input_drain) v(xdut.output_drain)
-+ @m.xdut.xmcas1.msky130_fd_pr__nfet_g5v0d10v5[isub] @m.xdut.xmcas2.msky130_fd_pr__nfet_g5v0d10v5[isub]
-+ @m.xdut.xmcas3.msky130_fd_pr__nfet_g5v0d10v5[isub] @m.xdut.xmcas4.msky130_fd_pr__nfet_g5v0d10v5[isub]
-+ @m.xdut.xmcas5.msky130_fd_pr__nfet_g5v0d10v5[isub] @m.xdut.xmcas6.msky130_fd_pr__nfet_g5v0d10v5[isub]
-+ @m.xdut.xmcas7.msky130_fd_pr__nfet_g5v0d10v5[isub] @m.xdut.xmcas8.msky130_fd_pr__nfet_g5v0d10v5[isub]
-+ @m.xdut.xmcas9.msky130_fd_pr__nfet_g5v0d10v5[isub] @m.xdut.xmcas10.msky130_fd_pr__nfet_g5v0d10v5[isub]
-+ @m.xdut.xmcas1.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xdut.xmcas1.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-+ @m.xdut.xmout1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmout1.msky130_fd_pr__nfet_01v8[vdsat]
 dc velec 0.1 5.6 0.01
 
-* Sink current, and impact-ionisation current (isub) of the ten cascode units
-let sink_ua  = -i(velec)*1e6
-let body_na  = (@m.xdut.xmcas1.msky130_fd_pr__nfet_g5v0d10v5[isub] + @m.xdut.xmcas2.msky130_fd_pr__nfet_g5v0d10v5[isub]
-+ + @m.xdut.xmcas3.msky130_fd_pr__nfet_g5v0d10v5[isub] + @m.xdut.xmcas4.msky130_fd_pr__nfet_g5v0d10v5[isub]
-+ + @m.xdut.xmcas5.msky130_fd_pr__nfet_g5v0d10v5[isub] + @m.xdut.xmcas6.msky130_fd_pr__nfet_g5v0d10v5[isub]
-+ + @m.xdut.xmcas7.msky130_fd_pr__nfet_g5v0d10v5[isub] + @m.xdut.xmcas8.msky130_fd_pr__nfet_g5v0d10v5[isub]
-+ + @m.xdut.xmcas9.msky130_fd_pr__nfet_g5v0d10v5[isub] + @m.xdut.xmcas10.msky130_fd_pr__nfet_g5v0d10v5[isub])*1e9
-let margin_cascode_mv = (@m.xdut.xmcas1.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xdut.xmcas1.msky130_fd_pr__nfet_g5v0d10v5[vdsat])*1e3
-let margin_mirror_mv  = (@m.xdut.xmout1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmout1.msky130_fd_pr__nfet_01v8[vdsat])*1e3
+* Figures come from currents and node voltages alone: the extraction
+* renumbers devices, so their parameters are read in sink_devices.sp, on
+* the schematic.
+let sink_ua = -i(velec)*1e6
 
 meas dc sink_max    max  sink_ua from=0.8 to=5.5
 meas dc sink_min    min  sink_ua from=0.8 to=5.5
@@ -52,16 +40,12 @@ meas dc i_3v0       find sink_ua at=3.0
 meas dc i_4v0       find sink_ua at=4.0
 meas dc i_5v0       find sink_ua at=5.0
 meas dc i_5v5       find sink_ua at=5.5
-meas dc body_0v8    find body_na at=0.8
-meas dc body_3v0    find body_na at=3.0
-meas dc body_4v0    find body_na at=4.0
-meas dc body_5v0    find body_na at=5.0
-meas dc body_5v5    find body_na at=5.5
-meas dc sat_cascode find margin_cascode_mv at=0.8
-meas dc sat_mirror  find margin_mirror_mv  at=0.8
-meas dc pin_3v0     find v(istim)          at=3.0
-meas dc vcb_3v0     find v(xdut.vcb)       at=3.0
-meas dc vdd_3v0     find v(vdd)            at=3.0
+meas dc drain_0v8   find v(xdut.output_drain) at=0.8
+meas dc drain_5v5   find v(xdut.output_drain) at=5.5
+meas dc input_3v0   find v(xdut.input_drain)  at=3.0
+meas dc pin_3v0     find v(istim)             at=3.0
+meas dc vcb_3v0     find v(xdut.vcb)          at=3.0
+meas dc vdd_3v0     find v(vdd)               at=3.0
 let knee_level = i_3v0*0.99
 meas dc knee_1pct   when sink_ua=$&knee_level rise=1
 
@@ -77,13 +61,9 @@ let i_3v0_ua          = i_3v0
 let i_4v0_ua          = i_4v0
 let i_5v0_ua          = i_5v0
 let i_5v5_ua          = i_5v5
-let ibody_0v8_na      = body_0v8
-let ibody_3v0_na      = body_3v0
-let ibody_4v0_na      = body_4v0
-let ibody_5v0_na      = body_5v0
-let ibody_5v5_na      = body_5v5
-let sat_cascode_mv    = sat_cascode
-let sat_mirror_mv     = sat_mirror
+let output_drain_0v8_mv = drain_0v8*1e3
+let output_drain_rise_mv = (drain_5v5 - drain_0v8)*1e3
+let input_drain_mv    = input_3v0*1e3
 let istim_pin_v       = pin_3v0
 let istim_headroom_v  = vdd_3v0 - pin_3v0
 let vcb_headroom_v    = vdd_3v0 - vcb_3v0
@@ -95,13 +75,9 @@ echo "i_3v0_ua = $&i_3v0_ua"
 echo "i_4v0_ua = $&i_4v0_ua"
 echo "i_5v0_ua = $&i_5v0_ua"
 echo "i_5v5_ua = $&i_5v5_ua"
-echo "ibody_0v8_na = $&ibody_0v8_na"
-echo "ibody_3v0_na = $&ibody_3v0_na"
-echo "ibody_4v0_na = $&ibody_4v0_na"
-echo "ibody_5v0_na = $&ibody_5v0_na"
-echo "ibody_5v5_na = $&ibody_5v5_na"
-echo "sat_cascode_mv = $&sat_cascode_mv"
-echo "sat_mirror_mv = $&sat_mirror_mv"
+echo "output_drain_0v8_mv = $&output_drain_0v8_mv"
+echo "output_drain_rise_mv = $&output_drain_rise_mv"
+echo "input_drain_mv = $&input_drain_mv"
 echo "istim_pin_v = $&istim_pin_v"
 echo "istim_headroom_v = $&istim_headroom_v"
 echo "vcb_headroom_v = $&vcb_headroom_v"
