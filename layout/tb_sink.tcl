@@ -338,7 +338,7 @@ term cascode_gate [expr {$xc + 0.645}] [expr {$yu - 20.165}]
 term output_drain [expr {$xc - 1.29}] $ys
 
 # Cascode p-well tap: its body returns through the mirror
-term output_drain [expr {$xc - 7.12}] $ys
+term output_drain [expr {$xc - 7.12}] [expr {$ys - 1.0}]
 
 # ============================================================================
 # Bias, switches and compensation
