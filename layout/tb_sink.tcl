@@ -229,8 +229,8 @@ proc lv_device {cell kind w l x y left gate right} {
 # ============================================================================
 # Columns: dummy, replica, five outputs, the input, five outputs, dummy.
 # The input sits on the outputs' centroid. The replica only sets the cascode
-# bias, so it takes an end of the row whole: split in two halves of W 1.8
-# it fell into a narrower model bin and lowered the bias by 11%.
+# bias, so it takes an end of the row whole: two halves of W 1.8 carried
+# 11% less current than the one device and lowered the bias.
 # Every unit has its source strip on the left.
 load tb_sink
 set row_units {dummy replica out out out out out in out out out out out dummy}

@@ -23,9 +23,10 @@ vdd current (uA)     3.14        3.53
 2. Cause
 --------
 
-The kit's nfet_01v8 is binned in width, and W 1.8 falls in a narrower bin
-than W 3.6. The two halves carried 11% less current than the one device
-of the schematic, so the cascode bias vcb fell by 24 mV and the output
+At L 10 the kit's nfet_01v8 model gives a device of W 1.8 less than half
+the current of one of W 3.6 at the same bias. The two halves carried 11%
+less current than the one device of the schematic (the vdd current is four
+times the replica's), so the cascode bias vcb fell by 24 mV and the output
 units ran 23 mV closer to the edge of saturation, where their drain
 voltage moves the current more.
 
