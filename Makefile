@@ -80,14 +80,17 @@ build/extracted/%_merged.spice: build/layout/%.gds signoff/%.toml $(NETLISTS) $(
 	signoff extract signoff/$*.toml $*
 	tclsh scripts/merge_fingers.tcl build/extracted/$*.spice $@
 
-png: doc/tb_pump_core_layout.png
+png: doc/tb_pump_core_layout.png doc/blocks_layout.png
 
 # Datasheet curves from the run folders of the last make check
 plots:
 	tclsh scripts/plot_curves.tcl build/signoff/therapyboost/spec
 
-doc/tb_pump_core_layout.png: $(LAYOUT) scripts/layout_png.py
+doc/tb_pump_core_layout.png: build/layout/tb_pump_core.gds scripts/layout_png.py
 	$(PYTHON_EXE) scripts/layout_png.py
+
+doc/blocks_layout.png: $(LAYOUT) scripts/blocks_png.py
+	$(PYTHON_EXE) scripts/blocks_png.py
 
 # ============================================================================
 # Benches, one corner
