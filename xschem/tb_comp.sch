@@ -110,14 +110,3 @@ C {devices/lab_pin.sym} 1380 0 0 0 {name=l58 lab=idle}
 C {devices/lab_pin.sym} 1420 30 0 0 {name=l59 lab=vss}
 C {devices/lab_pin.sym} 1420 0 0 0 {name=l60 lab=vss}
 T {holds stage2 low while nbias is at 0 V, so out reads stop} 1440 -60 0 0 0.2 0.2 {}
-T {----------------------------------------
-ESTIMATED WIRE LOADS
-----------------------------------------} 1600 -560 0 0 0.3 0.3 {}
-C {devices/capa.sym} 1600 0 0 0 {name=C1 value=5f m=1}
-C {devices/lab_pin.sym} 1600 -30 0 0 {name=l61 lab=out}
-C {devices/lab_pin.sym} 1600 30 0 0 {name=l62 lab=vss}
-T {estimated wire load, route to the clock gate} 1630 -60 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1600 -200 0 0 {name=C2 value=3f m=1}
-C {devices/lab_pin.sym} 1600 -230 0 0 {name=l63 lab=stage1}
-C {devices/lab_pin.sym} 1600 -170 0 0 {name=l64 lab=vss}
-T {estimated wire load} 1630 -260 0 0 0.2 0.2 {}
