@@ -12,25 +12,24 @@ tech unlock *
 # ============================================================================
 # Floorplan
 # ============================================================================
-# um; x = 0 is the axis of both quads
-set y_misc    0.0        ;# M14, M10, M7
-set y_tail    4.5        ;# seven tail units
-set y_q2      12.5       ;# input quad, lower row (B A)
-set y_q1      23.1       ;# input quad, upper row (A B)
-set y_p2      33.6       ;# load quad, lower row (B A)
-set y_p1      40.2       ;# load quad, upper row (A B)
-set y_p0      46.0       ;# M13
-set ring_x    22.0       ;# tap rings, half width
-set nring_y   {-2.2 28.8}
-set pring_y   {30.6 47.8}
+# um; x = 0 is the axis of both quads. Three tap rings from the bottom: the
+# tail and the input pair (vss), the load and the PMOS of the output (vdd),
+# then the NMOS of the gain stage, hysteresis and idle pull (vss). stage1 and
+# stage2 are the slow nodes, so each runs a few um between its devices.
+set y_tail    0.0        ;# seven tail units
+set y_pair    8.5        ;# input pair, A B B A
+set y_load    18.6       ;# load, A B B A
+set y_pmos    22.8       ;# M13, M9, M11
+set y_small   27.9       ;# M8, M16, M15, M12
+set y_mirror  32.8       ;# top of the diffusion of M14, M7, M10
+set ring_x    24.5       ;# tap rings, half width
+set ring_low  {-2.2 14.0}
+set ring_vdd  {15.6 24.8}
+set ring_high {26.2 34.4}
 
-# Vertical m3 trunks, by net
-array set trunk {diode -5.0 stage1 5.0 tail 0.0 stage2 17.5 out 18.4 idle 19.3 hold 20.2
-                 vss_top -20.5}
-
-# Small devices beside the quads
-set x_small   10.0
-set x_pmos    13.5
+# Vertical m3 trunks and horizontal m2 tracks, by net
+array set trunk {diode -7.7 stage1 0.0 tail 0.0 stage2 4.0 nbias -15.0 vss -23.0}
+array set track {out 29.6 hold 30.3 idle 31.0}
 
 # ============================================================================
 # Drawing helpers
@@ -89,6 +88,22 @@ proc to_trunk {net x y} {
     dot via2 $xt $y 0.28
 }
 
+# A pin on m1 up to m3 and along it to the m2 track of its net
+proc to_track {net x y} {
+    set yt $::track($net)
+    stack $x $y
+    vline $x [expr {min($y, $yt) - 0.15}] [expr {max($y, $yt) + 0.15}] 0.34
+    dot via2 $x $yt 0.28
+    lappend ::track_x($net) $x
+}
+
+# A pin on m1 up to m3 and on to a ring side at y
+proc to_side {x y y_side} {
+    stack $x $y
+    vline $x [expr {min($y, $y_side) - 0.15}] [expr {max($y, $y_side) + 0.15}] 0.34
+    stack $x $y_side
+}
+
 # m2 from a point to a ring side, landed with a via1 on its m1
 proc to_ring {x y} {
     set side [expr {$x < 0 ? -$::ring_x : $::ring_x}]
@@ -130,40 +145,43 @@ proc ring {x1 y1 x2 y2 extra} {
         [dict create viagl 95 viagr 95 viagt 95 viagb 95] $extra]
 }
 
+
 # ============================================================================
 # Device cells
 # ============================================================================
-# Every device is drawn without its own ring; the two rings below hold them.
+# Every device is drawn without its own ring; the three rings hold them.
+# Gate contacts that nothing reaches are left out, to keep poly and m1 off
+# stage1, stage2 and diode. A device with one gate contact is drawn off its
+# origin, and shift keeps its diffusion centred where it is placed.
 set lvn sky130_fd_pr__nfet_01v8
 set lvp sky130_fd_pr__pfet_01v8
 set lvt sky130_fd_pr__pfet_01v8_lvt
 
-device pair_w8_nf2   $lvn w 8   l 1    nf 2 guard 0
-device pair_dummy    $lvn w 8   l 1    nf 1 guard 0
-device load_w4_nf2   $lvt w 4   l 4    nf 2 guard 0
-device load_dummy    $lvt w 4   l 4    nf 1 guard 0
-device tail_w1p5_nf7 $lvn w 1.5 l 4    nf 7 guard 0
-device n_w1p5_l4     $lvn w 1.5 l 4    nf 1 guard 0
-device n_w1p4_l4     $lvn w 1.4 l 4    nf 1 guard 0
-device n_w2_l4       $lvn w 2   l 4    nf 1 guard 0
-device n_w0p42       $lvn w 0.42 l 0.15 nf 1 guard 0
-device p_w0p84       $lvp w 0.84 l 0.15 nf 1 guard 0
-device lvt_w0p8_l1   $lvt w 0.8 l 1    nf 1 guard 0
-device p_w0p42_l15   $lvp w 0.42 l 15  nf 1 guard 0
+device pair_w8_nf4   $lvn w 8    l 1    nf 4 guard 0
+device pair_dummy    $lvn w 8    l 1    nf 1 guard 0
+device load_w4_nf4   $lvt w 4    l 4    nf 4 guard 0 botc 0
+device load_dummy    $lvt w 4    l 4    nf 1 guard 0
+device tail_w1p5_nf8 $lvn w 1.5  l 4    nf 8 guard 0
+device n_w1p5_l4     $lvn w 1.5  l 4    nf 1 guard 0
+device n_w1p4_l4     $lvn w 1.4  l 4    nf 1 guard 0
+device n_w2_l4       $lvn w 2    l 4    nf 1 guard 0
+device n_w0p42       $lvn w 0.42 l 0.15 nf 1 guard 0 botc 0
+device p_w0p84       $lvp w 0.84 l 0.15 nf 1 guard 0 botc 0
+device lvt_w0p8_l1   $lvt w 0.8  l 1    nf 1 guard 0 topc 0
+array set shift {n_w0p42 0.155 p_w0p84 0.18 lvt_w0p8_l1 -0.18 load_w4_nf4 0.18}
+device p_w0p42_l15   $lvp w 0.42 l 15   nf 1 guard 0
 
 # ============================================================================
 # Pin helpers of single devices
 # ============================================================================
 # Short devices get their source and drain moved out on m1 to x -/+ 0.7,
-# where a via1 clears the gate. The gate comes out above the top pad, and
-# the unused bottom pad is lengthened to the m1 minimum area.
+# where a via1 clears the gate. The gate comes out above the top pad.
 proc short_pins {x y w kind} {
     set pad [expr {$kind eq "n" ? 0.16 : 0.205}]
     rect m1 [expr {$x - 0.86}] [expr {$y - 0.16}] [expr {$x - 0.105}] [expr {$y + 0.16}]
     rect m1 [expr {$x + 0.105}] [expr {$y - 0.16}] [expr {$x + 0.86}] [expr {$y + 0.16}]
     set yg [expr {$y + $w / 2.0 + $pad + 0.55}]
     rect m1 [expr {$x - 0.145}] [expr {$y + $w / 2.0 + $pad}] [expr {$x + 0.145}] [expr {$yg + 0.16}]
-    rect m1 [expr {$x - 0.145}] [expr {$y - $w / 2.0 - $pad - 0.43}] [expr {$x + 0.145}] [expr {$y - $w / 2.0 - $pad}]
     dot via1 [expr {$x - 0.7}] $y
     dot via1 [expr {$x + 0.7}] $y
     dot via1 $x $yg
@@ -180,139 +198,43 @@ proc tie_dummy {x y w l kind} {
     }
 }
 
+
 # ============================================================================
 # Comparator
 # ============================================================================
 load tb_comp
 
 # ----------------------------------------------------------------------------
-# Tap rings: vss around the NMOS, vdd (with the n-well) around the PMOS
+# Tap rings
 # ----------------------------------------------------------------------------
-lassign $nring_y ny1 ny2
-lassign $pring_y py1 py2
-ring -$ring_x $ny1 $ring_x $ny2 {plus_diff_type psd plus_contact_type psc sub_type pwell}
-box values [grid [expr {-$ring_x + 0.5}]]um [grid [expr {$ny1 + 0.5}]]um \
-           [grid [expr {$ring_x - 0.5}]]um [grid [expr {$ny2 - 0.5}]]um
-erase pwell
-ring -$ring_x $py1 $ring_x $py2 {plus_diff_type nsd plus_contact_type nsc sub_type nwell
-                                 guard_sub_type nwell guard_sub_surround 0.2}
-
-# The input quad lies more than 15 um from the ring's sides, so a tap strip
-# runs between it and the tail row.
-set y_strap [expr {$y_tail + 2.4}]
-rect psd [expr {-$ring_x}] [expr {$y_strap - 0.25}] $ring_x [expr {$y_strap + 0.25}]
-rect psc [expr {-$ring_x + 0.3}] [expr {$y_strap - 0.085}] [expr {$ring_x - 0.3}] [expr {$y_strap + 0.085}]
-rect li [expr {-$ring_x}] [expr {$y_strap - 0.085}] $ring_x [expr {$y_strap + 0.085}]
-rect mcon [expr {-$ring_x + 0.3}] [expr {$y_strap - 0.085}] [expr {$ring_x - 0.3}] [expr {$y_strap + 0.085}]
-rect m1 [expr {-$ring_x}] [expr {$y_strap - 0.15}] $ring_x [expr {$y_strap + 0.15}]
-
-# ----------------------------------------------------------------------------
-# Input quad: A (M3, inp, drain diode) and B (M4, inn, drain stage1)
-# ----------------------------------------------------------------------------
-# Each row is one two-finger cell with the tail strip in the middle, A B on
-# top and B A below, with a dummy at each end.
-foreach y [list $y_q1 $y_q2] {
-    place pair_w8_nf2 0 $y
-    foreach xd {-2.53 2.53} {
-        place pair_dummy $xd $y
-        tie_dummy $xd $y 8 1 n
-        set xs [expr {$xd < 0 ? $xd - 0.645 : $xd + 0.645}]
-        via1 [expr {$xs - 0.13}] [expr {$y - 0.5}] [expr {$xs + 0.13}] [expr {$y + 0.5}]
-        dot via2 $xs $y 0.28
-    }
-    via1 -0.13 [expr {$y - 1.0}] 0.13 [expr {$y + 1.0}]
-    dot via2 0 $y 0.28
+foreach {y1 y2} [concat $ring_low $ring_high] {
+    ring -$ring_x $y1 $ring_x $y2 {plus_diff_type psd plus_contact_type psc sub_type pwell}
+    box values [grid [expr {-$ring_x + 0.5}]]um [grid [expr {$y1 + 0.5}]]um \
+               [grid [expr {$ring_x - 0.5}]]um [grid [expr {$y2 - 0.5}]]um
+    erase pwell
 }
+lassign $ring_vdd y1 y2
+ring -$ring_x $y1 $ring_x $y2 {plus_diff_type nsd plus_contact_type nsc sub_type nwell
+                               guard_sub_type nwell guard_sub_surround 0.2}
 
-# Dummies to the tail row's vss bar
-foreach xs {-3.175 3.175} {
-    vline $xs [expr {$y_tail - 0.55}] [expr {$y_q1 + 0.2}]
-    dot via2 $xs [expr {$y_tail - 0.35}] 0.28
-}
-
-# Drains: one short and one long bar for each net
-proc drain_bar {net xs y} {
-    via1 [expr {$xs - 0.13}] [expr {$y - 0.4}] [expr {$xs + 0.13}] [expr {$y + 0.4}]
-    set xt $::trunk($net)
-    rect m2 [expr {min($xs, $xt) - 0.3}] [expr {$y - 0.5}] [expr {max($xs, $xt) + 0.3}] [expr {$y + 0.5}]
-    via2 [expr {$xt - 0.14}] [expr {$y - 0.4}] [expr {$xt + 0.14}] [expr {$y + 0.4}]
-}
-drain_bar diode  -1.29 [expr {$y_q1 + 2.0}]
-drain_bar stage1  1.29 [expr {$y_q1 + 2.0}]
-drain_bar diode   1.29 [expr {$y_q2 + 2.0}]
-drain_bar stage1 -1.29 [expr {$y_q2 - 2.0}]
-
-# Tail: the middle strips down to the tail row
-vline $trunk(tail) [expr {$y_tail + 0.15}] [expr {$y_q1 + 0.2}]
-
-# Gates: the rows cross between them, A on m1 and B on m2
-set yb [expr {$y_q1 - 4.275}]
-set yt [expr {$y_q2 + 4.275}]
-set ym [expr {($yb + $yt) / 2.0}]
-rect m1 -0.795 [expr {$ym - 0.15}] -0.495 $yb
-rect m1 -0.795 [expr {$ym - 0.15}] 0.795 [expr {$ym + 0.15}]
-rect m1 0.495 $yt 0.795 [expr {$ym + 0.15}]
-dot via1 0.645 $yb
-dot via1 -0.645 $yt
-rect m2 -0.805 [expr {$yb - 0.16}] 0.805 [expr {$yb + 0.16}]
-rect m2 -0.805 [expr {$yt - 0.16}] -0.485 [expr {$yb + 0.16}]
-
-# inp and inn leave the upper row's top pads to either side
-set y_in [expr {$y_q1 + 4.275}]
-dot via1 -0.645 $y_in
-dot via1 0.645 $y_in
-hbar [expr {-$ring_x - 0.5}] -0.485 $y_in
-hbar 0.485 [expr {$ring_x + 0.5}] $y_in
+# The two vss rings joined on the left
+to_side $trunk(vss) [lindex $ring_low 1] [lindex $ring_high 0]
 
 # ----------------------------------------------------------------------------
-# Load quad: A (M5, drain diode) and B (M6, drain stage1), gates on diode
+# Tail row: eight units, a dummy at each end
 # ----------------------------------------------------------------------------
-foreach y [list $y_p1 $y_p2] {
-    place load_w4_nf2 0 $y
-    hbar [expr {-$ring_x - 0.2}] [expr {$ring_x + 0.2}] $y 1.0
-    via1 -0.13 [expr {$y - 0.35}] 0.13 [expr {$y + 0.35}]
-    foreach xd {-7.03 7.03} {
-        place load_dummy $xd $y
-        tie_dummy $xd $y 4 4 p
-        foreach xs [list [expr {$xd - 2.145}] [expr {$xd + 2.145}]] {
-            via1 [expr {$xs - 0.13}] [expr {$y - 0.35}] [expr {$xs + 0.13}] [expr {$y + 0.35}]
-        }
-    }
-    foreach side [list -$ring_x $ring_x] {
-        via1 [expr {$side - 0.13}] [expr {$y - 0.35}] [expr {$side + 0.13}] [expr {$y + 0.35}]
-    }
-}
-drain_bar diode  -4.29 [expr {$y_p1 + 1.3}]
-drain_bar stage1  4.29 [expr {$y_p1 + 1.3}]
-drain_bar diode   4.29 [expr {$y_p2 + 1.3}]
-drain_bar stage1 -4.29 [expr {$y_p2 - 1.3}]
-
-# Gates: one m1 plate over the pads between the rows, to the diode trunk
-set yg1 [expr {$y_p2 + 2.205}]
-set yg2 [expr {$y_p1 - 2.205}]
-set yg [expr {($yg1 + $yg2) / 2.0}]
-rect m1 -4.125 $yg1 4.125 $yg2
-stack -2.0 $yg
-rect m3 [expr {$trunk(diode) - 0.2}] [expr {$yg - 0.2}] -1.8 [expr {$yg + 0.2}]
-
-vline $trunk(diode)  [expr {$y_q2 + 1.5}] [expr {$y_p1 + 1.8}]
-vline $trunk(stage1) [expr {$y_q2 - 2.5}] [expr {$y_p1 + 1.8}]
-
-# ----------------------------------------------------------------------------
-# Tail row: seven units, a dummy at each end
-# ----------------------------------------------------------------------------
-place tail_w1p5_nf7 0 $y_tail
-for {set k 0} {$k <= 7} {incr k} {
-    set xs [expr {-15.015 + 4.29 * $k}]
+place tail_w1p5_nf8 0 $y_tail
+for {set k 0} {$k <= 8} {incr k} {
+    set xs [expr {-17.16 + 4.29 * $k}]
     if {$k % 2} {
         via1 [expr {$xs - 0.13}] [expr {$y_tail - 0.6}] [expr {$xs + 0.13}] [expr {$y_tail - 0.15}]
     } else {
         via1 [expr {$xs - 0.13}] [expr {$y_tail + 0.15}] [expr {$xs + 0.13}] [expr {$y_tail + 0.6}]
     }
 }
-rect m2 -15.175 [expr {$y_tail + 0.12}] 10.885 [expr {$y_tail + 0.63}]
+rect m2 -17.32 [expr {$y_tail + 0.12}] 17.32 [expr {$y_tail + 0.63}]
 dot via2 $trunk(tail) [expr {$y_tail + 0.375}] 0.28
-foreach xd {-17.75 17.75} {
+foreach xd {-19.9 19.9} {
     place n_w1p5_l4 $xd $y_tail
     tie_dummy $xd $y_tail 1.5 4 n
     foreach xs [list [expr {$xd - 2.145}] [expr {$xd + 2.145}]] {
@@ -324,133 +246,202 @@ foreach side [list -$ring_x $ring_x] {
     dot via1 $side [expr {$y_tail - 0.375}]
 }
 
-# nbias: both pad rows of the tail
+# nbias: both pad rows of the tail, up to the mirrors at the top
 foreach s {1 -1} {
-    rect m1 -14.85 [expr {$y_tail + $s * 0.91}] 14.85 [expr {$y_tail + $s * 1.14}]
+    rect m1 -16.995 [expr {$y_tail + $s * 0.91}] 16.995 [expr {$y_tail + $s * 1.14}]
 }
+stack $trunk(nbias) [expr {$y_tail + 1.025}]
+vline $trunk(nbias) [expr {$y_tail + 0.85}] [expr {$y_mirror + 0.45}] 0.3
+stack $trunk(nbias) [expr {$y_mirror + 0.275}]
 
 # ----------------------------------------------------------------------------
-# Mirror row: M14 (idle), M10 (stage2), M7 (hold), sources on vss
+# Input pair: A (M3, inp, drain diode) and B (M4, inn, drain stage1)
 # ----------------------------------------------------------------------------
-set tracks {idle 1.8 stage2 2.5 hold 3.2}
-rect m2 [expr {-$ring_x - 0.2}] [expr {$y_misc - 0.6}] [expr {$ring_x + 0.2}] [expr {$y_misc - 0.1}]
+# One four-finger cell, A B B A: diode on the outer strips, tail on the
+# second and fourth, stage1 in the middle. A dummy at each end.
+place pair_w8_nf4 0 $y_pair
+foreach xd {-3.82 3.82} {
+    place pair_dummy $xd $y_pair
+    tie_dummy $xd $y_pair 8 1 n
+    set xs [expr {$xd < 0 ? $xd - 0.645 : $xd + 0.645}]
+    via1 [expr {$xs - 0.13}] [expr {$y_pair - 0.5}] [expr {$xs + 0.13}] [expr {$y_pair + 0.5}]
+    dot via2 $xs $y_pair 0.28
+    vline $xs [expr {$y_tail - 0.55}] [expr {$y_pair + 0.2}]
+    dot via2 $xs [expr {$y_tail - 0.35}] 0.28
+}
+
+# Drains and sources
+proc strip_via {x y} {
+    via1 [expr {$x - 0.13}] [expr {$y - 0.2}] [expr {$x + 0.13}] [expr {$y + 0.2}]
+}
+set y_diode [expr {$y_pair + 2.0}]
+strip_via -2.58 $y_diode
+strip_via 2.58 $y_diode
+hbar [expr {$trunk(diode) - 0.2}] 2.78 $y_diode 0.6
+dot via2 $trunk(diode) $y_diode 0.28
+set y_source [expr {$y_pair - 2.0}]
+strip_via -1.29 $y_source
+strip_via 1.29 $y_source
+hbar -1.49 1.49 $y_source 0.6
+dot via2 $trunk(tail) $y_source 0.28
+vline $trunk(tail) [expr {$y_tail + 0.15}] [expr {$y_source + 0.2}]
+stack $trunk(stage1) [expr {$y_pair + 3.1}]
+
+# Gates: inp on the outer top pads (m2), inn on the inner bottom pads (m1)
+set y_inp [expr {$y_pair + 4.275}]
+dot via1 -1.935 $y_inp
+dot via1 1.935 $y_inp
+hbar -6.0 2.095 $y_inp
+set y_inn [expr {$y_pair - 4.275}]
+rect m1 -1.125 [expr {$y_inn - 0.115}] 1.125 [expr {$y_inn + 0.115}]
+set y_inn [expr {$y_inn - 0.25}]
+dot via1 0 $y_inn
+hbar -0.16 6.0 $y_inn
+
+# ----------------------------------------------------------------------------
+# Load: A (M5, drain diode) and B (M6, drain stage1), gates on diode
+# ----------------------------------------------------------------------------
+place load_w4_nf4 0 [expr {$y_load + $shift(load_w4_nf4)}]
+set y_vdd [expr {$y_load - 1.2}]
+hbar [expr {-$ring_x - 0.2}] [expr {$ring_x + 0.2}] $y_vdd 0.6
+foreach x {-4.29 4.29} {
+    strip_via $x $y_vdd
+}
+foreach xd {-11.32 11.32} {
+    place load_dummy $xd $y_load
+    tie_dummy $xd $y_load 4 4 p
+    strip_via [expr {$xd - 2.145}] $y_vdd
+    strip_via [expr {$xd + 2.145}] $y_vdd
+}
 foreach side [list -$ring_x $ring_x] {
-    dot via1 $side [expr {$y_misc - 0.35}]
+    dot via1 $side $y_vdd
 }
-foreach {cell x w net} {n_w2_l4 -12.0 2 idle n_w1p5_l4 -4.0 1.5 stage2 n_w1p4_l4 4.0 1.4 hold} {
-    place $cell $x $y_misc
+set y_diode [expr {$y_load + 1.0}]
+strip_via -8.58 $y_diode
+strip_via 8.58 $y_diode
+hbar -8.78 8.78 $y_diode 0.6
+dot via2 $trunk(diode) $y_diode 0.28
+rect m1 -8.415 [expr {$y_load + 2.205}] 8.415 [expr {$y_load + 2.435}]
+stack $trunk(diode) [expr {$y_load + 2.32}]
+stack $trunk(stage1) $y_load
+
+vline $trunk(diode) [expr {$y_pair + 1.85}] [expr {$y_small + 0.15}] 0.3
+stack $trunk(diode) $y_small
+
+# ----------------------------------------------------------------------------
+# PMOS of the output: M13 (idle pull-up), M9 (lvt), M11
+# ----------------------------------------------------------------------------
+set y_vdd_ring [lindex $ring_vdd 1]
+
+# M13, gate on vss
+place p_w0p42_l15 -9.0 $y_pmos
+to_side -16.645 $y_pmos $y_vdd_ring
+to_track idle -1.355 $y_pmos
+set yg [expr {$y_pmos - 0.9}]
+rect m1 -9.16 [expr {$y_pmos - 0.645}] -8.84 [expr {$yg - 0.16}]
+dot via1 -9.0 $yg
+to_trunk vss -9.0 $yg
+
+# M9, gate from its bottom pad to stage1
+set x9 2.5
+place lvt_w0p8_l1 $x9 [expr {$y_pmos + $shift(lvt_w0p8_l1)}]
+rect m1 [expr {$x9 - 0.16}] [expr {$y_pmos - 1.36}] [expr {$x9 + 0.16}] [expr {$y_pmos - 0.605}]
+dot via1 $x9 [expr {$y_pmos - 1.2}]
+to_trunk stage1 $x9 [expr {$y_pmos - 1.2}]
+vline $trunk(stage1) [expr {$y_pair + 2.9}] [expr {$y_pmos - 1.0}] 0.3
+to_side [expr {$x9 - 0.645}] $y_pmos $y_vdd_ring
+dot via1 [expr {$x9 + 0.645}] $y_pmos
+to_trunk stage2 [expr {$x9 + 0.645}] $y_pmos
+
+# M11
+set x11 6.5
+place p_w0p84 $x11 [expr {$y_pmos + $shift(p_w0p84)}]
+set yg [short_pins $x11 $y_pmos 0.84 p]
+to_trunk stage2 $x11 $yg
+to_side [expr {$x11 + 0.7}] $y_pmos $y_vdd_ring
+to_track out [expr {$x11 - 0.7}] $y_pmos
+
+# ----------------------------------------------------------------------------
+# Small NMOS: M8, M16, M15, M12
+# ----------------------------------------------------------------------------
+set y_low_ring [lindex $ring_high 0]
+
+# M8: diode from the trunk below, hold, gate on out
+place n_w0p42 -7.0 [expr {$y_small + $shift(n_w0p42)}]
+set yg [short_pins -7.0 $y_small 0.42 n]
+to_track hold -6.3 $y_small
+to_track out -7.0 $yg
+
+# M15, M12 and M16 sit beside the stage2 trunk and reach it in short m2
+# stubs. M15: vss, stage2, gate on idle
+place n_w0p42 2.6 [expr {$y_small + $shift(n_w0p42)}]
+set yg [short_pins 2.6 $y_small 0.42 n]
+to_side 1.9 $y_small $y_low_ring
+to_track idle 2.6 $yg
+
+# M12: vss, out, gate on stage2
+place n_w0p42 5.4 [expr {$y_small + $shift(n_w0p42)}]
+set yg [short_pins 5.4 $y_small 0.42 n]
+hbar 3.1 4.2 $y_small
+dot via2 $trunk(stage2) $y_small 0.28
+to_side 4.7 $y_small $y_low_ring
+hbar 5.6 6.26 $y_small 0.32
+dot via2 5.8 $y_small 0.28
+
+# M16: hold, vdd from the ring below, gate on stage2
+place n_w0p42 8.2 [expr {$y_small + $shift(n_w0p42)}]
+set yg [short_pins 8.2 $y_small 0.42 n]
+to_track hold 7.5 $y_small
+to_side 8.9 $y_small $y_vdd_ring
+to_trunk stage2 8.2 $yg
+
+# ----------------------------------------------------------------------------
+# Mirrors off nbias: M14 (idle), M7 (hold), M10 (stage2)
+# ----------------------------------------------------------------------------
+# Diffusion tops aligned, so one m1 bar takes every top pad.
+set y_source [expr {$y_mirror - 0.4}]
+hbar [expr {-$ring_x - 0.2}] [expr {$ring_x + 0.2}] $y_source 0.5
+foreach side [list -$ring_x $ring_x] {
+    dot via1 $side $y_source
+}
+foreach {cell x w net} {n_w2_l4 -14.0 2 idle n_w1p4_l4 -8.5 1.4 hold n_w1p5_l4 6.145 1.5 stage2} {
+    place $cell $x [expr {$y_mirror - $w / 2.0}]
+    dot via1 [expr {$x + 2.145}] $y_source
     set xd [expr {$x - 2.145}]
-    set xs [expr {$x + 2.145}]
-    dot via1 $xs [expr {$y_misc - 0.35}]
-    stack $xd [expr {$y_misc + 0.35}]
-    set yt [dict get $tracks $net]
-    vline $xd [expr {$y_misc + 0.2}] [expr {$yt + 0.2}]
-    dot via2 $xd $yt 0.28
-    to_trunk $net $xd $yt
-    rect m1 [expr {$x - 0.2}] [expr {$y_misc + $w / 2.0 + 0.16}] [expr {$x + 0.2}] [expr {$y_tail - 0.91}]
-}
-
-# ----------------------------------------------------------------------------
-# Small NMOS beside the input quad
-# ----------------------------------------------------------------------------
-# name y: left pin, right pin, gate
-set small {
-    M16 25.6 vdd    hold stage2
-    M8  21.1 diode  hold out
-    M12 16.5 out    vss  stage2
-    M15 12.0 stage2 vss  idle
-}
-foreach {name y left right gate} $small {
-    place n_w0p42 $x_small $y
-    set yg [short_pins $x_small $y 0.42 n]
-    set xl [expr {$x_small - 0.7}]
-    set xr [expr {$x_small + 0.7}]
-    to_trunk $gate $x_small $yg
-    if {$right eq "vss"} {
-        to_ring $xr $y
+    if {$net eq "stage2"} {
+        stack $xd [expr {$y_mirror - 1.2}]
     } else {
-        to_trunk $right $xr $y
-    }
-    switch $left {
-        vdd {
-            stack $xl $y
-            vline $xl [expr {$y - 0.2}] $py1
-            stack $xl $py1
-        }
-        diode {
-            to_trunk diode $xl $y
-        }
-        default {
-            stack $xl $y
-            vline $xl [expr {$y - 1.0}] [expr {$y + 0.2}]
-            dot via2 $xl [expr {$y - 0.8}] 0.28
-            to_trunk $left $xl [expr {$y - 0.8}]
-        }
+        to_track $net $xd [expr {$y_mirror - 1.2}]
     }
 }
+rect m1 [expr {$trunk(nbias) - 0.2}] [expr {$y_mirror + 0.16}] 8.125 [expr {$y_mirror + 0.39}]
+rect m1 -15.98 [expr {$y_mirror + 0.16}] 8.125 [expr {$y_mirror + 0.39}]
+
+vline $trunk(stage2) [expr {$y_pmos - 0.2}] [expr {$y_mirror - 1.05}] 0.3
 
 # ----------------------------------------------------------------------------
-# Small PMOS beside the load quad: M9 (lvt) and M11
+# Tracks
 # ----------------------------------------------------------------------------
-# Each source drops on m3 to the vdd bar of the row below it.
-set y9 [expr {$y_p2 + 3.0}]
-place lvt_w0p8_l1 $x_pmos $y9
-rect m1 [expr {$x_pmos - 0.16}] [expr {$y9 + 0.605}] [expr {$x_pmos + 0.16}] [expr {$y9 + 1.26}]
-dot via1 $x_pmos [expr {$y9 + 1.1}]
-to_trunk stage1 $x_pmos [expr {$y9 + 1.1}]
-stack [expr {$x_pmos - 0.645}] $y9
-vline [expr {$x_pmos - 0.645}] [expr {$y_p2 - 0.2}] [expr {$y9 + 0.2}]
-dot via2 [expr {$x_pmos - 0.645}] $y_p2 0.28
-dot via1 [expr {$x_pmos + 0.645}] $y9
-to_trunk stage2 [expr {$x_pmos + 0.645}] $y9
-
-set y11 [expr {$y_p1 + 3.0}]
-place p_w0p84 $x_pmos $y11
-set yg [short_pins $x_pmos $y11 0.84 p]
-to_trunk stage2 $x_pmos $yg
-to_trunk out [expr {$x_pmos + 0.7}] $y11
-stack [expr {$x_pmos - 0.7}] $y11
-vline [expr {$x_pmos - 0.7}] [expr {$y_p1 - 0.2}] [expr {$y11 + 0.2}]
-dot via2 [expr {$x_pmos - 0.7}] $y_p1 0.28
-
-# ----------------------------------------------------------------------------
-# M13: weak pull-up of idle, gate on vss
-# ----------------------------------------------------------------------------
-place p_w0p42_l15 0 $y_p0
-dot via1 -7.645 $y_p0
-to_ring -7.645 $y_p0
-dot via1 7.645 $y_p0
-to_trunk idle 7.645 $y_p0
-set yg [expr {$y_p0 - 0.9}]
-rect m1 -6.16 [expr {$y_p0 - 0.645}] -5.84 [expr {$yg - 0.16}]
-dot via1 -6.0 $yg
-to_trunk vss_top -6.0 $yg
-vline $trunk(vss_top) [expr {$ny2 - 0.2}] [expr {$yg + 0.2}]
-stack $trunk(vss_top) $ny2
-
-# ----------------------------------------------------------------------------
-# Trunks on the right
-# ----------------------------------------------------------------------------
-vline $trunk(stage2) 2.3 [expr {$y11 + 1.5}]
-vline $trunk(out)    [expr {16.5 - 1.0}] [expr {$y11 + 0.2}]
-vline $trunk(idle)   1.6 [expr {$y_p0 + 0.2}]
-vline $trunk(hold)   3.0 [expr {25.6 + 0.2}]
+foreach net [array names track] {
+    set xs [lsort -real $track_x($net)]
+    hbar [expr {[lindex $xs 0] - 0.2}] [expr {[lindex $xs end] + 0.2}] $track($net)
+}
 
 # ============================================================================
 # Labels
 # ============================================================================
-label_at vdd    m1 0 $py2
-label_at vss    m1 0 $ny1
+label_at vdd    m1 0 [lindex $ring_vdd 1]
+label_at vss    m1 0 [lindex $ring_low 0]
 label_at nbias  m1 0 [expr {$y_tail + 1.025}]
-label_at inp    m2 [expr {-$ring_x}] $y_in
-label_at inn    m2 $ring_x $y_in
-label_at out    m3 $trunk(out) 30.0
-label_at diode  m3 $trunk(diode) 30.0
-label_at stage1 m3 $trunk(stage1) 30.0
-label_at stage2 m3 $trunk(stage2) 30.0
-label_at idle   m3 $trunk(idle) 30.0
-label_at hold   m3 $trunk(hold) 10.0
-label_at tail   m3 $trunk(tail) 8.0
+label_at inp    m2 -5.8 $y_inp
+label_at inn    m2 5.8 $y_inn
+label_at out    m2 -5.0 $track(out)
+label_at diode  m3 $trunk(diode) [expr {$y_pair + 4.0}]
+label_at stage1 m3 $trunk(stage1) [expr {$y_load - 2.5}]
+label_at stage2 m3 $trunk(stage2) $y_small
+label_at tail   m3 $trunk(tail) 3.0
+label_at hold   m2 -5.0 $track(hold)
+label_at idle   m2 -5.0 $track(idle)
 
 gds write $out/tb_comp.gds
 quit -noprompt
