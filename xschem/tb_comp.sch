@@ -52,7 +52,7 @@ C {devices/lab_pin.sym} 420 -30 0 0 {name=l21 lab=hold}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l22 lab=nbias}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l24 lab=vss}
-T {about 1/7 of the tail: 10 to 15 mV at inp. Same L and near the same W as a tail unit, so the ratio holds over process} 440 -60 0 0 0.2 0.2 {}
+T {about 1/8 of the tail: 10 to 12 mV at inp. Same L and near the same W as a tail unit, so the ratio holds over process} 440 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -200 0 0 {name=M8 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -230 0 0 {name=l25 lab=diode}
 C {devices/lab_pin.sym} 380 -200 0 0 {name=l26 lab=out}
