@@ -51,13 +51,13 @@ an eighth. The table below gives the final figures on the extraction
 (``signoff run signoff/tb_comp.toml``, the bench's own bias of 1.5 uA into a
 W 2 L 4 diode).
 
-======  ==========  ==========  =========  ==============
-Corner  delay (ns)  offset (mV) hyst. (mV)  rising, falling
-======  ==========  ==========  =========  ==============
-tt      29.9        0.99        10.7        29.9, 27.2
-ss      28.7        0.90        9.9         23.7, 28.7
-ff      38.3        1.66        12.2        38.3, 25.3
-======  ==========  ==========  =========  ==============
+======  ==========  ===========  ============  ===========  ==========
+Corner  delay (ns)  rising (ns)  falling (ns)  offset (mV)  hyst. (mV)
+======  ==========  ===========  ============  ===========  ==========
+tt      29.9        29.9         27.2          0.99         10.7
+ss      28.7        23.7         28.7          0.90         9.9
+ff      38.3        38.3         25.3          1.66         12.2
+======  ==========  ===========  ============  ===========  ==========
 
 With tb_bias in place of the bench's source (front_comp, runs/front.toml,
 extracted comparator) the supply current is 21.9 uA at ff against 25 uA,
