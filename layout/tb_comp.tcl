@@ -16,7 +16,7 @@ tech unlock *
 # tail and the input pair (vss), the load and the PMOS of the output (vdd),
 # then the NMOS of the gain stage, hysteresis and idle pull (vss). stage1 and
 # stage2 are the slow nodes, so each runs a few um between its devices.
-set y_tail    0.0        ;# seven tail units
+set y_tail    0.0        ;# eight tail units
 set y_pair    8.5        ;# input pair, A B B A
 set y_load    18.6       ;# load, A B B A
 set y_pmos    22.8       ;# M13, M9, M11
@@ -102,13 +102,6 @@ proc to_side {x y y_side} {
     stack $x $y
     vline $x [expr {min($y, $y_side) - 0.15}] [expr {max($y, $y_side) + 0.15}] 0.34
     stack $x $y_side
-}
-
-# m2 from a point to a ring side, landed with a via1 on its m1
-proc to_ring {x y} {
-    set side [expr {$x < 0 ? -$::ring_x : $::ring_x}]
-    hbar [expr {min($x, $side) - 0.2}] [expr {max($x, $side) + 0.2}] $y
-    dot via1 $side $y
 }
 
 proc label_at {text layer x y} {
@@ -197,7 +190,6 @@ proc tie_dummy {x y w l kind} {
                 [expr {$x + $reach}] [expr {$y + $s * ($w / 2.0 + $pad)}]
     }
 }
-
 
 # ============================================================================
 # Comparator
