@@ -7,7 +7,8 @@ comp_delay
 * Sources
 * ============================================================================
 * nbias comes from 1.5 uA into a W 2 L 4 diode, the reference device of
-* tb_bias, which gives one tail unit about 1.1 uA as tb_bias does.
+* tb_bias. A tail unit then carries about 1.1 uA at every corner, where
+* tb_bias gives 1.0 uA at tt, 0.76 uA at ss and 1.42 uA at ff.
 .param step_mode  = 0
 .param rise_level = 1.21
 .param fall_level = 1.18
