@@ -131,22 +131,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 900 320 0 0 {name=C5[7:0] model=cap_mim_m3_1 W
 C {devices/lab_pin.sym} 900 290 0 0 {name=l75 lab=fb}
 C {devices/lab_pin.sym} 900 350 0 0 {name=l76 lab=vss}
 T {4.0 pF, sets the scale. Eight equal instances an element, 1.2 V across each at a 6 V rail} 930 260 0 0 0.2 0.2 {}
-T {----------------------------------------
-ESTIMATED WIRE LOADS
-----------------------------------------} 1500 -560 0 0 0.3 0.3 {}
-C {devices/capa.sym} 1500 -400 0 0 {name=C6 value=135f m=1}
-C {devices/lab_pin.sym} 1500 -430 0 0 {name=l77 lab=tap1}
-C {devices/lab_pin.sym} 1500 -370 0 0 {name=l78 lab=vss}
-T {estimated wire load: met3 bottom plate (1.5% of the element above) and string routing} 1530 -460 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1500 -220 0 0 {name=C7 value=104f m=1}
-C {devices/lab_pin.sym} 1500 -250 0 0 {name=l79 lab=tap2}
-C {devices/lab_pin.sym} 1500 -190 0 0 {name=l80 lab=vss}
-T {estimated wire load} 1530 -280 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1500 -40 0 0 {name=C8 value=82f m=1}
-C {devices/lab_pin.sym} 1500 -70 0 0 {name=l81 lab=tap3}
-C {devices/lab_pin.sym} 1500 -10 0 0 {name=l82 lab=vss}
-T {estimated wire load} 1530 -100 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1500 140 0 0 {name=C9 value=77f m=1}
-C {devices/lab_pin.sym} 1500 110 0 0 {name=l83 lab=fb}
-C {devices/lab_pin.sym} 1500 170 0 0 {name=l84 lab=vss}
-T {estimated wire load: bottom plate and 100 um route to tb_comp} 1530 80 0 0 0.2 0.2 {}
