@@ -48,17 +48,22 @@ foreach line $lines {
             exit 1
         }
     }
-    if {$model eq "" || ![dict exists $params w] || ![dict exists $params l]} {
+    if {$model eq ""} {
         puts stderr "merge_fingers: cannot read '$line'"
         exit 1
     }
-    set size [list [dict get $params w] [dict get $params l]]
 
-    # Resistors, with their body as a third node
+    # Resistors, with their body as a third node. Magic gives a resistor
+    # whose model fixes its width (res_high_po_1p41) no w.
     if {[llength $nodes] == 3 && [string match *res_* $model]} {
         lappend kept [list line $line]
         continue
     }
+    if {![dict exists $params w] || ![dict exists $params l]} {
+        puts stderr "merge_fingers: cannot read '$line'"
+        exit 1
+    }
+    set size [list [dict get $params w] [dict get $params l]]
 
     # Capacitors and two-terminal devices
     if {[llength $nodes] == 2} {

@@ -16,7 +16,7 @@ check() {
 
 # Known answer: three fingers (one with source and drain swapped) become one
 # device with m=3 and mult=3 and the mean area on each node, the MIM pair
-# m=2, and the resistor passes unchanged.
+# m=2, and both resistors pass unchanged.
 name="known answer"
 check bash -c "tclsh scripts/merge_fingers.tcl $cases/fingers.spice $work/merged.spice && diff -u $cases/expected.spice $work/merged.spice"
 
