@@ -24,7 +24,7 @@ set ladder_x0  31.0
 set ladder_top 334.0
 
 # MIM ladder: unit side of each element (8 units, 2 columns by 4 rows)
-set unit_side  {23.56 20.61 18.25 16.58 15.62}
+set unit_side  {23.06 20.31 18.07 16.46 15.62}
 set gap_x      2.5
 set gap_y      2.0
 set margin     1.0        ;# sheet beyond the outer units

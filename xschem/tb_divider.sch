@@ -111,22 +111,22 @@ T {end dummy, all pins on vss} 30 380 0 0 0.2 0.2 {}
 T {----------------------------------------
 MIM LADDER
 ----------------------------------------} 900 -560 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -400 0 0 {name=C1[7:0] model=cap_mim_m3_1 W=23.56 L=23.56 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -400 0 0 {name=C1[7:0] model=cap_mim_m3_1 W=23.06 L=23.06 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 -430 0 0 {name=l67 lab=vhv}
 C {devices/lab_pin.sym} 900 -370 0 0 {name=l68 lab=tap1}
-T {9.0 pF. Each element is the one below it plus 5 k times the string and plate load at its lower tap (k its ratio), so every tap keeps its ratio at high frequency} 930 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -220 0 0 {name=C2[7:0] model=cap_mim_m3_1 W=20.61 L=20.61 MF=1 spiceprefix=X}
+T {8.65 pF. Each element is the one below it plus 5 k times the load at its lower tap (k its ratio), so every tap keeps its ratio on a ramp. Loads read from the extracted layout by scripts/grade_ladder.py} 930 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -220 0 0 {name=C2[7:0] model=cap_mim_m3_1 W=20.31 L=20.31 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 -250 0 0 {name=l69 lab=tap1}
 C {devices/lab_pin.sym} 900 -190 0 0 {name=l70 lab=tap2}
-T {6.9 pF} 930 -280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -40 0 0 {name=C3[7:0] model=cap_mim_m3_1 W=18.25 L=18.25 MF=1 spiceprefix=X}
+T {6.72 pF} 930 -280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -40 0 0 {name=C3[7:0] model=cap_mim_m3_1 W=18.07 L=18.07 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 -70 0 0 {name=l71 lab=tap2}
 C {devices/lab_pin.sym} 900 -10 0 0 {name=l72 lab=tap3}
-T {5.4 pF} 930 -100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 140 0 0 {name=C4[7:0] model=cap_mim_m3_1 W=16.58 L=16.58 MF=1 spiceprefix=X}
+T {5.34 pF} 930 -100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 140 0 0 {name=C4[7:0] model=cap_mim_m3_1 W=16.46 L=16.46 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 110 0 0 {name=l73 lab=tap3}
 C {devices/lab_pin.sym} 900 170 0 0 {name=l74 lab=fb}
-T {4.5 pF} 930 80 0 0 0.2 0.2 {}
+T {4.43 pF} 930 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 320 0 0 {name=C5[7:0] model=cap_mim_m3_1 W=15.62 L=15.62 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 290 0 0 {name=l75 lab=fb}
 C {devices/lab_pin.sym} 900 350 0 0 {name=l76 lab=vss}
