@@ -86,3 +86,8 @@ divider extracted, tb_bias and tb_comp schematic). A negative lag is a lead.
    * - ff
      - -5.2
      - -13.0
+
+The schematic no longer carries the estimated loads (C6 to C9), so on its own
+it is over-compensated by this ladder. front_step at tt on the schematic
+divider (the same configuration with --schematic) gives fb_lag_ns = -10.3 and
+fb_lag_long_ns = -30.0. Every row is judged on the extraction.
