@@ -31,8 +31,8 @@ set margin     1.0        ;# sheet beyond the outer units
 set landing    3.5        ;# lower sheet margin for the next element's vias
 set sheet_gap  2.0
 
-# Common-centroid order along the row, positions 0 to 19 (strip = position + 1)
-set order {A B C D E E D C B A A B C D E E D C B A}
+# Segments along the row, common-centroid over positions 0 to 19 (strip =
+# position + 1): A B C D E E D C B A A B C D E E D C B A
 set segments {A B C D E}
 set start {A vhv B tap1 C tap2 D tap3 E fb}
 set end   {A tap1 B tap2 C tap3 D fb E vss}
