@@ -168,8 +168,9 @@ the arming flop, and the start-up time.
        and front_step measures a lead of 3 to 5 ns at every corner on the
        schematic. The layout's own tap capacitance will differ, so the
        ladder is graded again from extraction when the divider is drawn.
-       startup now prints the rail peak after the first trip.
-     - ``make r3``, startup peak_v. Extracted grading stays pending.
+       startup now prints the rail peak after the first trip. The drawn
+       divider's ladder was graded from its extracted tap loads.
+     - ``make r3`` (extracted divider), startup peak_v.
    * - C3
      - The ripple budget leaves out packet quantisation. At ff and 100 uA a
        trip in the high clock phase lets up to two more packets through,
