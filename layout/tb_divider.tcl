@@ -126,8 +126,8 @@ proc track {side index x1 x2} {
 # The string is one generator call: 22 straight 665 um strips side by side
 # in one guard ring, so every unit has the same ends and surroundings.
 device res_hpo_w1p41_l665_x22 sky130_fd_pr__res_high_po_1p41 w 1.41 l 665 nx $strips guard 1
-foreach side $unit_side {
-    device mim_w[string map {. p} $side] sky130_fd_pr__cap_mim_m3_1 w $side l $side
+foreach plate $unit_side {
+    device mim_w[string map {. p} $plate] sky130_fd_pr__cap_mim_m3_1 w $plate l $plate
 }
 
 load tb_divider
@@ -214,23 +214,24 @@ foreach net {tap1 tap2 tap3 fb vss vhv} {
 # straps keep to the middle of the units.
 set y $ladder_top
 set n 0
-foreach side $unit_side {
+foreach plate $unit_side {
     incr n
-    set width  [expr {2 * $side + $gap_x + 2 * $margin}]
-    set height [expr {4 * $side + 3 * $gap_y + $margin + $landing}]
+    set width  [expr {2 * $plate + $gap_x + 2 * $margin}]
+    set height [expr {4 * $plate + 3 * $gap_y + $margin + $landing}]
     set sheet_top($n) $y
     set sheet_bottom($n) [expr {$y - $height}]
     rect m3 $ladder_x0 $sheet_bottom($n) [expr {$ladder_x0 + $width}] $y
 
-    set cell mim_w[string map {. p} $side]
-    set straps {}
+    # The kit's unit has its plate 0.73 um left of its origin, beside the
+    # bottom-plate strip.
+    set cell mim_w[string map {. p} $plate]
     for {set col 0} {$col < 2} {incr col} {
-        set xc [expr {$ladder_x0 + $margin + $side / 2.0 + $col * ($side + $gap_x)}]
+        set xc [expr {$ladder_x0 + $margin + $plate / 2.0 + $col * ($plate + $gap_x)}]
         for {set row 0} {$row < 4} {incr row} {
-            set yc [expr {$y - $margin - $side / 2.0 - $row * ($side + $gap_y)}]
+            set yc [expr {$y - $margin - $plate / 2.0 - $row * ($plate + $gap_y)}]
             place $cell [expr {$xc + 0.73}] $yc
         }
-        set y_low [expr {$y - $margin - 3.5 * $side - 3 * $gap_y}]
+        set y_low [expr {$y - $margin - 3.5 * $plate - 3 * $gap_y}]
         if {$n == 1} {
             set y_high [expr {[track_y 1 $tap_track(vhv)] + 0.3}]
         } else {
