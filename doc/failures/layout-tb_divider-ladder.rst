@@ -5,7 +5,7 @@ Divider ladder graded again from the extraction
 ----------
 
 The drawn divider was first extracted with the ladder that had been graded on
-the schematic (9.02, 6.90, 5.40, 4.50 and 4.00 pF from the top element down).
+the schematic (9.02, 6.92, 5.44, 4.50 and 4.00 pF from the top element down).
 On that extraction, front_step (runs/front.toml, tt, divider extracted,
 tb_bias and tb_comp schematic) gave fb_lag_ns = -7.8 and fb_lag_long_ns =
 -19.4. fb led the rail by 19.4 ns on the long ramp, at the edge of the 20 ns
@@ -14,13 +14,16 @@ budget, so the ladder over-compensated the string.
 2. Cause
 --------
 
-The schematic ladder was graded for one 2.66 mm unit a segment, with its
-capacitance lumped at the taps, and for estimated wire loads (C6 to C9, 77 to
-135 fF). The drawn string has four 665 um units a segment, and the kit's model
-puts 49.8 fF at each end of a unit (tt). Three quarters of a segment's
-capacitance now lies on its inner nodes, and the two taps of the segment share
-that load as the resistors divide it. The extraction also puts met4 over met3
-across every element, parallel to the MIM itself.
+Each step of the schematic ladder, divided by 5 k (k the ratio of the tap
+below it), is the load that it was graded for: 0.53, 0.49, 0.47 and 0.50 pF at
+tap1, tap2, tap3 and fb, for the string's capacitance and the estimated wire
+loads C6 to C9 (77 to 135 fF) together. The drawn string has four 665 um units
+a segment, and the kit's model puts 49.8 fF at each end of a unit (tt). The
+taps carry 100 fF of it each, and the inner nodes the rest, whose load the two
+taps of a segment share as the resistors divide it. The extraction also puts
+met4 over met3 across every element, parallel to its MIM, which the schematic
+grading did not count. On the extraction the loads come to 0.43 to 0.48 pF, so
+the upper elements were too large.
 
 The table below gives the extracted capacitance of each tap, on the final
 ladder (build/extracted/tb_divider.spice, read by scripts/grade_ladder.py).
