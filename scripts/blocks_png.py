@@ -11,7 +11,7 @@ import klayout.lay as lay
 BLOCKS = ["tb_pump_core", "tb_railcap", "tb_divider", "tb_comp", "tb_bias", "tb_sink",
           "tb_discharge"]
 PNG = "doc/blocks_layout.png"
-HEIGHT = 900
+HEIGHT = 700
 GAP = 40.0
 
 # GDS layer, fill colour and stipple, drawn in this order
