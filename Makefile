@@ -206,6 +206,7 @@ crossings: all
 	$(call start,crossings)
 	$(call record,crossings,pump_core,runs/crossings.toml pump_core,$(CROSSINGS),--samples 0)
 	$(call record,crossings,sink,runs/crossings.toml sink,$(CROSSINGS),--samples 0)
+	$(call record,crossings,sink_devices,runs/crossings.toml sink_devices,$(CROSSINGS),--samples 0 --schematic)
 	$(call record,crossings,trip,runs/crossings.toml trip,$(CROSSINGS),--samples 0)
 	$(call record,crossings,biasstart,runs/crossings.toml biasstart,$(CROSSINGS),--samples 0)
 	$(call record,crossings,ctrl_gate,runs/crossings.toml ctrl_gate,$(CROSSINGS),--samples 0)
