@@ -13,8 +13,8 @@ tech unlock *
 # Floorplan
 # ============================================================================
 # um; the array's lower left corner is the origin
-set cols      24
-set rows      26
+set cols      22
+set rows      25
 set pitch     31.3       ;# 30 um units, 1.3 um between plates
 set width     [expr {$cols * $pitch}]
 set height    [expr {$rows * $pitch}]

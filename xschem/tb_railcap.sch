@@ -13,16 +13,15 @@ C {devices/iopin.sym} -400 -480 0 0 {name=port3 lab=vss}
 T {----------------------------------------
 STACKED ARRAYS
 ----------------------------------------} 0 -720 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_2.sym} 100 -520 0 0 {name=C1 model=cap_mim_m3_2 W=30 L=30 MF=624 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 100 -520 0 0 {name=C1 model=cap_mim_m3_2 W=30 L=30 MF=550 spiceprefix=X}
 C {devices/lab_pin.sym} 100 -550 0 0 {name=l1 lab=vhv}
 C {devices/lab_pin.sym} 100 -490 0 0 {name=l2 lab=mid}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -360 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=624 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -360 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=550 spiceprefix=X}
 C {devices/lab_pin.sym} 100 -390 0 0 {name=l3 lab=mid}
 C {devices/lab_pin.sym} 100 -330 0 0 {name=l4 lab=vss}
-T {Two layers in series, with no more than half the rail
-across either plate pair. Each layer is 624 units of 30 um,
-the largest the kit draws, 1.136 nF at tt, so the pair keeps
-500 pF at the kit's low capacitance corner.
+T {Two 1 nF layers in series give 500 pF with no more than
+half the rail across either plate pair. Each layer is 550
+units of 30 um, the largest the kit draws, 1.001 nF at tt.
 The cap_mim_m3_2 units sit straight over the cap_mim_m3_1
 units, so both layers share one footprint and the met4
 plate between them is mid.} 180 -560 0 0 0.2 0.2 {}
