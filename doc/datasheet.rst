@@ -414,11 +414,67 @@ pump current, which ``make clamp`` draws (scripts/plot_clamp.tcl).
 7. Layout
 =========
 
-The pump core (four stages and the clock driver) is drawn by
-layout/tb_pump_core.tcl. It is 322 x 803 um (0.259 mm2), and
-``signoff run signoff/tb_pump_core.toml`` passes DRC, LVS and its
-extracted clamp-current row. The divider, bias, comparator, sink, logic
-and rail capacitor are not drawn.
+Every analog block is drawn by its own script in layout/ and signed off
+alone by its configuration in signoff/ (DRC with the kit's KLayout deck and
+Magic's full rules, LVS, extraction and one row on the block's extraction
+at tt, ss and ff). The whole macro is simulated with every block from its
+extraction. The logic and the top are not drawn yet. The table below
+gives each block's outline and its row (``signoff run signoff/<block>.toml`` in the CI run of commit 81b605d,
+extracted).
+
+.. list-table:: Drawn blocks
+   :header-rows: 1
+   :widths: 14 14 32 12 28
+
+   * - Block
+     - Outline (um)
+     - Row
+     - Limit
+     - tt / ss / ff
+   * - tb_pump_core
+     - 322 x 803
+     - current into a 6.0 V rail clamp
+     - at least 0.2 mA
+     - 0.598 / 0.450 / 0.698
+   * - tb_railcap
+     - 777 x 785
+     - capacitance from vhv to vss
+     - at least 450 pF
+     - 521 / 582 / 463
+   * - tb_divider
+     - 104 x 690
+     - error of fb/vhv against 1/5 at 6.0 V (no mismatch)
+     - at most 0.2 %
+     - 7e-10 / 6e-10 / 2e-10
+   * - tb_comp
+     - 50 x 37
+     - delay at 10 mV overdrive
+     - at most 40 ns
+     - 29.9 / 28.7 / 38.3
+   * - tb_bias
+     - 133 x 124
+     - en high to bias_ok high
+     - at most 2 us
+     - 0.193 / 0.275 / 0.152
+   * - tb_sink
+     - 317 x 117
+     - sink current change from 0.8 to 5.5 V
+     - at most 1 %
+     - 0.203 / 0.312 / 0.112
+   * - tb_discharge
+     - 75 x 128
+     - en low to every node under 0.5 V, block alone
+     - at most 100 us
+     - 59.4 / 76.3 / 48.5
+
+The outlines add up to 1.004 mm2 before the logic and the top's straps,
+against a budget of 1 mm2 for the macro. The rail capacitor takes
+0.609 mm2 of it.
+
+.. figure:: blocks_layout.png
+
+   The drawn blocks at one scale: pump core, rail capacitor, divider,
+   comparator, bias, sink and discharge (``make png``).
 
 .. figure:: tb_pump_core_layout.png
 

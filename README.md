@@ -172,28 +172,90 @@ bench, and the divider-unit patch, as a second fault entry, moves the
 model's trip level out of its row. Both are caught by the faults check of
 `make check`.
 
-## 4. Drawn pump core
+## 4. Drawn blocks
 
-tb_pump_core is drawn by layout/tb_pump_core.tcl with the kit's Magic device
-generators: the stage once, placed four times between the ph and phb straps
-(1.19 Ohm end to end), each flying capacitor as 22 MIM units above and
-below its stage with the two branches mirrored, the NMOS p-wells in one
-deep n-well a stage, the PMOS n-wells outside it, and the clock driver
-inside a grounded guard ring. It is 322 x 803 um (0.259 mm2).
-`signoff run signoff/tb_pump_core.toml` gives SIGNOFF PASS: DRC (the kit's
-KLayout deck and Magic's full rules), LVS, extraction, the current into a
-6.0 V rail clamp (0.450 mA at ss to 0.698 mA at ff against at least 0.2 mA,
-extracted) and the planted fault tests/faults/mim_via.patch, which LVS
-catches. Magic's extraction holds every device of the four stages and the
-driver (176 MIM units, 96 and 296 g5v0d10v5 fingers, 110 and 404 1.8 V
-fingers). The whole-macro runs use that extraction with each group of
-parallel fingers merged into one instance (`make extracted`,
-doc/failures/layout-extraction-runtime.rst).
+Every analog leaf is drawn by one short Magic script in layout/ with the
+kit's device generators, and each has a configuration of its own in
+signoff/ (kind analog, the three locked corners) with DRC (the kit's
+KLayout deck and Magic's full rules), LVS, extraction and one row on the
+block alone, judged on its extraction. In signoff/therapyboost.toml every
+leaf carries its layout key and is simulated from Magic's extraction
+(capacitance only) with its parallel fingers and units merged
+(`make extracted`, scripts/merge_fingers.tcl). The table below gives each
+block's outline and its row at tt, ss and ff (`signoff run
+signoff/<block>.toml` in the CI run of commit 81b605d, extracted).
+
+| Block | Outline (um) | Row of its configuration | Limit | tt | ss | ff |
+|---|---|---|---|---|---|---|
+| tb_pump_core | 322 x 803 | current into a 6.0 V rail clamp | at least 0.2 mA | 0.598 | 0.450 | 0.698 |
+| tb_railcap | 777 x 785 | capacitance from vhv to vss | at least 450 pF | 521 | 582 | 463 |
+| tb_divider | 104 x 690 | error of fb/vhv against 1/5 at 6.0 V (no mismatch) | at most 0.2 % | 7e-10 | 6e-10 | 2e-10 |
+| tb_comp | 50 x 37 | delay at 10 mV overdrive | at most 40 ns | 29.9 | 28.7 | 38.3 |
+| tb_bias | 133 x 124 | en high to bias_ok high | at most 2 us | 0.193 | 0.275 | 0.152 |
+| tb_sink | 317 x 117 | sink current change from 0.8 to 5.5 V | at most 1 % | 0.203 | 0.312 | 0.112 |
+| tb_discharge | 75 x 128 | en low to every node under 0.5 V, block alone | at most 100 us | 59.4 | 76.3 | 48.5 |
+
+The pump core is drawn as the plan gives it: the stage once, placed four
+times between the ph and phb straps (1.19 Ohm end to end), each flying
+capacitor as 22 MIM units above and below its stage with the two branches
+mirrored, the NMOS p-wells in one deep n-well a stage, the PMOS n-wells
+outside it, and the clock driver inside a grounded guard ring. The other
+blocks carry the matching they need.
+
+- tb_divider: the 20 units and two end dummies are 22 straight 665 um
+  res_high_po strips in one guard ring, in the order A B C D E E D C B A
+  twice, so the five segments share one centre. The MIM ladder stands
+  beside the string and was graded again from the extracted tap loads
+  (doc/failures/layout-tb_divider-ladder.rst). fb follows a 1.5 V/us ramp
+  within -2.9 to +10.1 ns at tt, ss and ff (`make r3`, extracted divider,
+  doc/runs/r3.txt). Its row is read without mismatch, so it finds a unit
+  drawn wrong; the ratio's spread is held by trip_mismatch on the same
+  extraction. A run of 20 mismatch samples at tt on a copy of the project
+  gave a worst ratio error of 0.062%.
+- tb_comp: the input pair and the load are each one A B B A row of
+  fingers with dummies at both ends, and the eight tail units share a row
+  with dummies. The tail gained an eighth unit to hold the delay at ff
+  with the drawn wiring (doc/failures/layout-tb_comp-delay.rst).
+- tb_sink: the eleven mirror units and the replica form one row of
+  14 columns (dummy, Mref, Mout1 to Mout5, Min, Mout6 to Mout10, dummy),
+  with Min on the outputs' centroid. The cascodes sit in three p-wells in
+  one deep n-well tied to vdd, and the cascode filter is twelve 28.8 um
+  MIM units.
+- tb_railcap: 550 cap_mim_m3_2 units stand straight over 550
+  cap_mim_m3_1 units, joined by full sheets of met3 (vss), met4 (mid) and
+  met5 (vhv), with the bleeder's two 20 mm legs beside the array
+  (doc/failures/layout-tb_railcap-stack.rst). Moving the capacitor into
+  this leaf left pulse and reg at tt unchanged (doc/runs/railcap.txt).
+- tb_bias and tb_discharge: one row of devices over a wiring channel, and
+  four legs each with its resistor standing over its switch.
+
+Drawing changed a few schematic values, each with a failure note in
+doc/failures/: the estimated wire loads inside tb_divider and tb_comp left
+their schematics, the resistors of tb_bias and tb_discharge moved to the
+kit's fixed-width res_high_po models that the generators draw, and the
+sink's filter became units the generator can draw. The top netlist keeps
+its estimated loads of the nets between blocks (cw_* in
+spice/therapyboost.spice), which stand for the straps of the top until it
+is drawn.
+
+The circuit faults now reach the extractions: tests/faults/divider_unit.patch
+and tests/faults/sink_body.patch plant the same fault in the schematic and
+in the layout script, and the faults check rebuilds both. LVS catches the
+planted layout faults tests/faults/mim_via.patch (tb_pump_core) and
+tests/faults/pair_drain_via.patch (tb_comp, one input finger's drain via
+left out).
+
+![Drawn blocks](doc/blocks_layout.png)
+
+The drawn blocks side by side at one scale, from the pump core on the
+left to tb_discharge on the right (scripts/blocks_png.py, `make png`). The
+outlines add up to 1.004 mm2 before the logic and the top's straps, of
+which the rail capacitor takes 0.609 mm2, against the macro's budget of
+1 mm2. The budget is open in signoff/pending until the top is drawn.
 
 ![tb_pump_core layout](doc/tb_pump_core_layout.png)
 
-The picture is generated from build/layout/tb_pump_core.gds by
-scripts/layout_png.py (`make png`).
+The pump core alone (scripts/layout_png.py).
 
 ## 5. Use
 
@@ -268,14 +330,15 @@ after the other, with nothing else running on the machine's 8 cores:
 
 The release bars therefore refuse nothing that the configurations hold.
 They do not judge what the configurations leave out, and signoff's own
-notes name it: tb_divider, tb_bias, tb_comp, tb_sink and tb_ctrl are
-simulated from their SPICE netlists with no layout, DRC, LVS and
-extraction cover tb_pump_core alone, antenna rules are not run, and
-tb_pump_core's own configuration simulates no mismatch. A release of the
-macro still needs the items of signoff/pending: the divider's layout
-grading (a part not built), the listed logic miss, the model's 1 mA rail
-and the two design budgets (pump settling at ss and start-up junction
-bias). No row of the specification is missed, so none stands as out of
+notes named it at that commit: tb_divider, tb_bias, tb_comp, tb_sink and
+tb_ctrl were simulated from their SPICE netlists with no layout, DRC, LVS
+and extraction covered tb_pump_core alone, antenna rules are not run, and
+tb_pump_core's own configuration simulates no mismatch. Every analog leaf
+has been drawn since (section 4), and the release run has not been
+repeated. A release of the
+macro still needs the items of signoff/pending: the two listed logic
+misses, the model's 1 mA rail and the three design budgets (pump settling
+at ss, start-up junction bias and the macro's area). No row of the specification is missed, so none stands as out of
 reach.
 
 ## 7. Tools
@@ -294,13 +357,13 @@ which is not a sign-off.
 
 | Folder    | Contents                                                            |
 |-----------|---------------------------------------------------------------------|
-| xschem/   | leaf cells: tb_pump_stage, tb_clkdrv, tb_divider, tb_bias, tb_comp, tb_sink, tb_discharge |
+| xschem/   | leaf cells: tb_pump_stage, tb_clkdrv, tb_divider, tb_bias, tb_comp, tb_sink, tb_discharge, tb_railcap |
 | spice/    | tb_pump_core.spice and therapyboost.spice, hand-written             |
 | rtl/      | tb_ctrl.sv                                                          |
 | model/    | real-number model, its cases and the model bench with its block decks |
 | flow/     | OpenROAD flow script of tb_ctrl, its SDC and configuration          |
-| layout/   | tb_pump_core.tcl, the layout of the pump core                       |
-| scripts/  | synthesis of tb_ctrl, the finger merge of the extraction, the layout picture, the datasheet curves |
+| layout/   | one Magic script a drawn block                                      |
+| scripts/  | synthesis of tb_ctrl, the finger merge of the extraction, the divider ladder's grading, the layout pictures, the datasheet curves |
 | benches/  | ngspice testbenches, the logic bench and reset test                 |
 | signoff/  | sign-off configurations, the locked limits and the pending list     |
 | runs/     | configurations of the design-review, crossing and characterisation runs |
