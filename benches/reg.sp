@@ -41,14 +41,19 @@ meas tran load_a      avg  i(vload)   from=$&t_first to=$&t_last
 let power_out = v(vhv) * i(vload)
 meas tran power_w     avg  power_out  from=$&t_first to=$&t_last
 
-let ripple_mv      = (rail_max_v - rail_min_v) * 1e3
-let supply_ma      = -supply_a * 1e3
-let load_ua        = load_a * 1e6
-let efficiency_pct = 100 * power_w / (-supply_a * v(vdd)[0])
-let window_us      = (t_last - t_first) * 1e6
-* A window with fewer than two trips prints nothing, so the rows fail
+let ripple_mv = (rail_max_v - rail_min_v) * 1e3
+print rail_min_v rail_max_v ripple_mv
+
+* Supply and efficiency need whole trip cycles. At 0 uA and ff the rail can
+* take most of the run to sag from its first overshoot to the falling trip,
+* so a window with fewer than two trips prints no cycle figures, and the
+* rows that read them fail.
 if t_last > t_first
-  print rail_min_v rail_max_v ripple_mv supply_ma efficiency_pct load_ua window_us
+  let supply_ma      = -supply_a * 1e3
+  let load_ua        = load_a * 1e6
+  let efficiency_pct = 100 * power_w / (-supply_a * v(vdd)[0])
+  let window_us      = (t_last - t_first) * 1e6
+  print supply_ma efficiency_pct load_ua window_us
 end
 
 let stress_from = t_ready
