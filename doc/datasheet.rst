@@ -173,14 +173,15 @@ waits for the next enable.
 =============================
 
 The table below gives every row of the specification and the project's
-own rows, with the worst figure over the three locked corners. tt is
-1.8 V and 27 C, ss is 1.62 V and 0 C with resistors and capacitors high,
-and ff is 1.98 V and 85 C with resistors and capacitors low. Source marks
-each figure as extracted (the whole macro with the pump core from its
-layout extraction and the other blocks from their schematics), schematic
-(a block bench on schematic netlists) or model (the real-number model with
-its parameters from block runs). Unless stated, the run is ``make check``
-(``signoff run signoff/therapyboost.toml``) of the CI run of commit 0bf2bdc.
+own rows, least to greatest over the three locked corners, with the corner
+of the worst figure. tt is 1.8 V and 27 C, ss is 1.62 V and 0 C with
+resistors and capacitors high, and ff is 1.98 V and 85 C with resistors and
+capacitors low. Source marks each figure as extracted (every analog block
+from its layout extraction, tb_ctrl from its gate netlist), model (the
+real-number model with its parameters from block runs) or logic (the RTL,
+its gate netlist and its routed flow). The run is ``make check``
+(``signoff run signoff/therapyboost.toml``) of the CI run of commit
+07fde4d.
 
 .. list-table:: Electrical characteristics
    :header-rows: 1
@@ -188,129 +189,169 @@ its parameters from block runs). Unless stated, the run is ``make check``
 
    * - Row
      - Parameter
-     - Figure (worst where)
+     - Figure
      - Limit
      - Source
    * - main_typical
      - charge of one 20 us full-scale pulse, typical corner, mean +/- 3 sigma of 10 mismatch samples
-     - 1.9849 to 2.017 nC (worst 2.017 at tt, 3sigma of 10 samples)
+     - 1.9897 to 2.0104 nC (worst at tt, 3sigma of 10 samples)
      - at least 1.94, at most 2.06 nC
      - extracted
    * - main_corners
      - charge of one 20 us full-scale pulse, every corner
-     - 2 to 2.0009 nC (worst 2.0009 at ff)
+     - 1.9995 to 2.0005 nC (worst at ff)
      - at least 1.94, at most 2.06 nC
      - extracted
    * - rail_min
      - lowest rail in regulation, 0 and 100 uA load
-     - 5.9112 to 5.9493 V (worst 5.9112 at ff iload=0.0001)
+     - 5.9191 to 5.9558 V (worst at ff iload=0.0001)
      - at least 5.7 V
      - extracted
    * - rail_max
      - highest rail in regulation, 0 and 100 uA load
-     - 6.0263 to 6.0813 V (worst 6.0813 at ff iload=0)
+     - 6.0415 to 6.1141 V (worst at ff iload=0)
      - at most 6.6 V
      - extracted
    * - ripple
      - rail ripple peak to peak at 100 uA
-     - 111.53 to 166.06 mV (worst 166.06 at ff iload=0.0001)
+     - 111.88 to 147.19 mV (worst at ff iload=0.0001)
      - at most 400 mV
      - extracted
    * - efficiency
      - rail power over all supply power at 100 uA
-     - 50.547 to 65.287 % (worst 50.547 at ff iload=0.0001)
+     - 50.099 to 64.996 % (worst at ff iload=0.0001)
      - at least 35 %
      - extracted
    * - supply_current
      - all supply current at 100 uA load
-     - 0.55977 mA (worst 0.55977 at tt iload=0.0001)
+     - 0.56142 mA (worst at tt iload=0.0001)
      - at most 1.2 mA
      - extracted
    * - startup
      - time from enable until the rail reaches 5.7 V at 100 uA
-     - 4.3516 to 9.8647 us (worst 9.8647 at ss)
+     - 4.7019 to 10.458 us (worst at ss)
      - at most 20 us
      - extracted
    * - trip_mismatch
      - rising trip referred to the rail, 20 mismatch samples, slow corner at 1.62 V, 0 and 85 C
-     - 5.991 to 6.0149 V (worst 6.0149 at ss temp=85 vdd=1.62 sample 11)
+     - 5.9942 to 6.0244 V (worst at ss temp=85 vdd=1.62 sample 7)
      - at least 5.85, at most 6.15 V
-     - schematic
+     - extracted
    * - sink_flatness
      - full-scale sink current change as its output swings from 0.8 to 5.5 V
-     - 0.11155 to 0.3106 % (worst 0.3106 at ss)
+     - 0.11184 to 0.31205 % (worst at ss)
      - at most 2 %
-     - schematic
+     - extracted
    * - bias_startup
      - self-biased reference: enable to 90% of its final current, from the zero-current state
-     - 0.054762 to 0.089034 us (worst 0.089034 at ss)
+     - 0.066798 to 0.10961 us (worst at ss)
      - at most 5 us
-     - schematic
+     - extracted
    * - test_pass
      - production test on transistors at 100 uA raises PASS (1 = high)
-     - 1 (worst 1 at tt)
-     - at least 1, at most 1 
+     - 1 (worst at tt)
+     - at least 1, at most 1
      - extracted
    * - model_agreement
      - model against transistors: time from enable to first trip at 100 uA, error magnitude
-     - 0.055339 to 2.9335 % (worst 2.9335 at tt)
+     - 0.15307 to 1.5448 % (worst at ss) in the CI run of 81b605d; not measured at ss in the run of 07fde4d, where the model bench passed its 30 minutes
      - at most 10 %
      - model
    * - model_fail_1ma
      - the model's production test with a 1 mA load shows FAIL (0 = low)
-     - 0 (worst 0 at tt)
-     - at least 0, at most 0 
+     - 0 in the CI run of 81b605d; not measured at ss in the run of 07fde4d
+     - at least 0, at most 0
      - model
    * - logic_bench
      - failures of the self-checking logic bench and of the reset test that fails on any unknown output
-     - 0 (worst 0 at tt)
-     - at least 0, at most 0 
-     - logic simulation
+     - 0 (worst at tt)
+     - at least 0, at most 0
+     - logic
    * - flow_violations
      - routing, DRC and antenna violations of the logic after the kit's stock OpenROAD flow
-     - 0 (worst 0 at tt)
-     - at least 0, at most 0 
-     - routed layout
+     - 0 (worst at tt)
+     - at least 0, at most 0
+     - logic
    * - flow_setup_slack
      - worst setup slack of the routed logic, slow and fast corners, 5% derate
-     - 0.5977 ns (worst 0.5977 at tt)
+     - 0.5977 ns (worst at tt)
      - at least 0 ns
-     - routed layout
+     - logic
    * - flow_hold_slack
      - worst hold slack of the routed logic, slow and fast corners, 5% derate
-     - 0.2026 ns (worst 0.2026 at tt)
+     - 0.2026 ns (worst at tt)
      - at least 0 ns
-     - routed layout
+     - logic
    * - efficiency_stretch
      - efficiency at 100 uA, typical corner (stretch)
-     - 59.397 % (worst 59.397 at tt iload=0.0001)
+     - 59.23 % (worst at tt iload=0.0001)
      - at least 45 %
-     - extracted, stretch
+     - extracted
    * - regulation_150ua_min_stretch
      - lowest rail at 150 uA and 1.62 V (stretch)
-     - 5.9117 to 5.9139 V (worst 5.9117 at tt iload=0.00015 vdd=1.62)
+     - 5.9093 to 5.9202 V (worst at ff iload=0.00015 vdd=1.62)
      - at least 5.7 V
-     - extracted, stretch
+     - extracted
    * - regulation_150ua_max_stretch
      - highest rail at 150 uA and 1.62 V (stretch)
-     - 6.0431 to 6.0581 V (worst 6.0581 at ff iload=0.00015 vdd=1.62)
+     - 6.0459 to 6.0607 V (worst at ff iload=0.00015 vdd=1.62)
      - at most 6.6 V
-     - extracted, stretch
+     - extracted
    * - sink_ratio_sigma
      - sigma of the sink's 1:10 ratio error over 40 mismatch samples
-     - 0.26188 % (worst 0.26188 at tt, sigma of 40 samples)
+     - 0.23863 % (worst at tt, sigma of 40 samples)
      - at most 0.4 %
-     - schematic
+     - extracted
    * - istim_headroom
      - vdd less the istim pin with the sink on, room for the current DAC
-     - 0.91884 to 1.3443 V (worst 0.91884 at ss)
+     - 0.91886 to 1.3443 V (worst at ss)
      - at least 0.5 V
-     - schematic
+     - extracted
    * - model_trip
      - rising trip of the real-number model, from the front-end block run
-     - 6.0062 to 6.007 V (worst 6.007 at ff)
+     - 6.0068 to 6.0083 V (worst at ff) in the CI run of 81b605d; not measured at ss in the run of 07fde4d
      - at least 5.85, at most 6.15 V
      - model
+   * - discharge_time
+     - en low to the last of pump1 to pump3, vhv, elec and the rail capacitor's mid plate within 0.5 V of ground
+     - 30.364 to 53.464 us (worst at ss voc=1)
+     - at most 100 us
+     - extracted
+   * - discharge_time_pulse
+     - discharge time with en dropped during and just after a full pulse
+     - 30.064 to 47.918 us (worst at ss pulse=1)
+     - at most 100 us
+     - extracted
+   * - discharge_leakage
+     - largest leakage of a discharge leg or the electrode switch, en high, legs at 6.6 V
+     - 0.05042 to 3.3868 nA (worst at ff voc=0)
+     - at most 10 nA
+     - extracted
+   * - discharge_peak
+     - peak current of any discharge leg
+     - 0.19302 to 0.3898 mA (worst at ff voc=1)
+     - at most 1 mA
+     - extracted
+   * - discharge_gate
+     - largest gate to source or drain voltage of a pump stage device after en falls
+     - 2.2834 to 2.3333 V (worst at tt voc=1)
+     - at most 5 V
+     - extracted
+   * - discharge_drain_bias
+     - largest forward bias of a pump drain or source junction after en falls
+     - 0.027131 to 0.14773 V (worst at ff voc=0)
+     - at most 0.4 V
+     - extracted
+   * - discharge_well_bias
+     - largest forward bias of a pump well to its deep n-well after en falls
+     - 3.6798e-05 to 0.00025704 V (worst at ss voc=0)
+     - at most 0.4 V
+     - extracted
+   * - discharge_elec_min
+     - lowest elec after en falls during or just after a full pulse
+     - 0.0015513 to 0.02068 V (worst at ff pulse=2)
+     - at least -0.3 V
+     - extracted
 
 5. Further characteristics
 ==========================

@@ -33,52 +33,69 @@ the rail sits in a narrow window at every corner with no trim.
 
 ## 2. Results
 
-The table below gives the worst figure of each row of the specification and
-of the project's own rows over the three locked corners. tt is 1.8 V and
-27 C, ss is 1.62 V and 0 C with resistors and capacitors high, and ff is
-1.98 V and 85 C with resistors and capacitors low. Every figure comes from
-`make check` (`signoff run signoff/therapyboost.toml`) in the CI run of
-commit 0bf2bdc. The whole-macro rows (pulse, reg, startup) are extracted: tb_pump_core
-is simulated from its layout extraction (capacitance only) and the other
-blocks from their schematics. trip, sink and biasstart are schematic block
-benches. The model rows are model figures with parameters from block runs
-at the same corner.signoff prints "met" for these rows whatever the netlist. `make schematic`
-(doc/runs/schematic.txt) was run with the schematic core before the
-sequencer was added, and has not been run since.
+The table below gives each row of the specification and of the project's
+own rows over the three locked corners, least to greatest, and the corner
+of the worst figure. tt is 1.8 V and 27 C, ss is 1.62 V and 0 C with
+resistors and capacitors high, and ff is 1.98 V and 85 C with resistors and
+capacitors low. The column "Every block extracted" comes from `make check`
+(`signoff run signoff/therapyboost.toml`) in the CI run of commit 07fde4d:
+every analog block is simulated from its layout extraction (capacitance
+only), and tb_ctrl from its gate netlist, with the kit's cells at
+transistor level in reg, startup and the model's block runs and
+co-simulated as logic in pulse and discharge. signoff marks those rows
+"met on the schematic", because tb_ctrl and the kit's buffers at the
+co-simulation ports are not drawn yet. trip, sink and biasstart are block
+benches on the extractions. The column "Core extracted" is the CI run of
+commit 0bf2bdc, with only the pump core drawn and the other blocks from
+their schematics. The model rows are model figures with parameters from
+block runs at the same corner. `make schematic` (doc/runs/schematic.txt)
+was run with the schematic core before the sequencer was added, and has
+not been run since.
 
-| Row | Limit | Least to greatest | Worst at | Status |
-|---|---|---|---|---|
-| main_typical | at least 1.94, at most 2.06 nC | 1.9849 to 2.017 nC | tt, 3sigma of 10 samples | met |
-| main_corners | at least 1.94, at most 2.06 nC | 2 to 2.0009 nC | ff | met |
-| rail_min | at least 5.7 V | 5.9112 to 5.9493 V | ff iload=0.0001 | met |
-| rail_max | at most 6.6 V | 6.0263 to 6.0813 V | ff iload=0 | met |
-| ripple | at most 400 mV | 111.53 to 166.06 mV | ff iload=0.0001 | met |
-| efficiency | at least 35 % | 50.547 to 65.287 % | ff iload=0.0001 | met |
-| supply_current | at most 1.2 mA | 0.55977 to 0.55977 mA | tt iload=0.0001 | met |
-| startup | at most 20 us | 4.3516 to 9.8647 us | ss | met |
-| trip_mismatch | at least 5.85, at most 6.15 V | 5.991 to 6.0149 V | ss temp=85 vdd=1.62 sample 11 | met |
-| sink_flatness | at most 2 % | 0.11155 to 0.3106 % | ss | met |
-| bias_startup | at most 5 us | 0.054762 to 0.089034 us | ss | met |
-| test_pass | at least 1, at most 1  | 1 to 1  | tt | met |
-| model_agreement | at most 10 % | 0.055339 to 2.9335 % | tt | met |
-| model_fail_1ma | at least 0, at most 0  | 0 to 0  | tt | met |
-| logic_bench | at least 0, at most 0  | 0 to 0  | tt | met |
-| flow_violations | at least 0, at most 0  | 0 to 0  | tt | met |
-| flow_setup_slack | at least 0 ns | 0.5977 to 0.5977 ns | tt | met |
-| flow_hold_slack | at least 0 ns | 0.2026 to 0.2026 ns | tt | met |
-| efficiency_stretch | at least 45 % | 59.397 to 59.397 % | tt iload=0.0001 | met  (stretch) |
-| regulation_150ua_min_stretch | at least 5.7 V | 5.9117 to 5.9139 V | tt iload=0.00015 vdd=1.62 | met  (stretch) |
-| regulation_150ua_max_stretch | at most 6.6 V | 6.0431 to 6.0581 V | ff iload=0.00015 vdd=1.62 | met  (stretch) |
-| sink_ratio_sigma | at most 0.4 % | 0.26188 to 0.26188 % | tt, sigma of 40 samples | met |
-| istim_headroom | at least 0.5 V | 0.91884 to 1.3443 V | ss | met |
-| model_trip | at least 5.85, at most 6.15 V | 6.0062 to 6.007 V | ff | met |
+| Row | Limit | Core extracted (0bf2bdc) | Every block extracted | Worst at | Status |
+|---|---|---|---|---|---|
+| main_typical | at least 1.94, at most 2.06 nC | 1.9849 to 2.017 nC | 1.9897 to 2.0104 nC | tt, 3sigma of 10 samples | met on the schematic |
+| main_corners | at least 1.94, at most 2.06 nC | 2 to 2.0009 nC | 1.9995 to 2.0005 nC | ff | met on the schematic |
+| rail_min | at least 5.7 V | 5.9112 to 5.9493 V | 5.9191 to 5.9558 V | ff iload=0.0001 | met on the schematic |
+| rail_max | at most 6.6 V | 6.0263 to 6.0813 V | 6.0415 to 6.1141 V | ff iload=0 | met on the schematic |
+| ripple | at most 400 mV | 111.53 to 166.06 mV | 111.88 to 147.19 mV | ff iload=0.0001 | met on the schematic |
+| efficiency | at least 35 % | 50.547 to 65.287 % | 50.099 to 64.996 % | ff iload=0.0001 | met on the schematic |
+| supply_current | at most 1.2 mA | 0.55977 to 0.55977 mA | 0.56142 mA | tt iload=0.0001 | met on the schematic |
+| startup | at most 20 us | 4.3516 to 9.8647 us | 4.7019 to 10.458 us | ss | met on the schematic |
+| trip_mismatch | at least 5.85, at most 6.15 V | 5.991 to 6.0149 V | 5.9942 to 6.0244 V | ss temp=85 vdd=1.62 sample 7 | met |
+| sink_flatness | at most 2 % | 0.11155 to 0.3106 % | 0.11184 to 0.31205 % | ss | met |
+| bias_startup | at most 5 us | 0.054762 to 0.089034 us | 0.066798 to 0.10961 us | ss | met |
+| test_pass | at least 1, at most 1 | 1 to 1  | 1 | tt | met on the schematic |
+| model_agreement | at most 10 % | 0.055339 to 2.9335 % | not measured (ss timed out); 0.15307 to 1.5448 % in the run of 81b605d | ss | not measured |
+| model_fail_1ma | at least 0, at most 0 | 0 to 0  | not measured (ss timed out); 0 in the run of 81b605d | tt | not measured |
+| logic_bench | at least 0, at most 0 | 0 to 0  | 0 | tt | met |
+| flow_violations | at least 0, at most 0 | 0 to 0  | 0 | tt | met |
+| flow_setup_slack | at least 0 ns | 0.5977 to 0.5977 ns | 0.5977 ns | tt | met |
+| flow_hold_slack | at least 0 ns | 0.2026 to 0.2026 ns | 0.2026 ns | tt | met |
+| efficiency_stretch | at least 45 % | 59.397 to 59.397 % | 59.23 % | tt iload=0.0001 | met on the schematic (stretch) |
+| regulation_150ua_min_stretch | at least 5.7 V | 5.9117 to 5.9139 V | 5.9093 to 5.9202 V | ff iload=0.00015 vdd=1.62 | met on the schematic (stretch) |
+| regulation_150ua_max_stretch | at most 6.6 V | 6.0431 to 6.0581 V | 6.0459 to 6.0607 V | ff iload=0.00015 vdd=1.62 | met on the schematic (stretch) |
+| sink_ratio_sigma | at most 0.4 % | 0.26188 to 0.26188 % | 0.23863 % | tt, sigma of 40 samples | met |
+| istim_headroom | at least 0.5 V | 0.91884 to 1.3443 V | 0.91886 to 1.3443 V | ss | met |
+| model_trip | at least 5.85, at most 6.15 V | 6.0062 to 6.007 V | not measured (ss timed out); 6.0068 to 6.0083 V in the run of 81b605d | ff | not measured |
+| discharge_time | at most 100 us | not a row then | 30.364 to 53.464 us | ss voc=1 | met on the schematic |
+| discharge_time_pulse | at most 100 us | not a row then | 30.064 to 47.918 us | ss pulse=1 | met on the schematic |
+| discharge_leakage | at most 10 nA | not a row then | 0.05042 to 3.3868 nA | ff voc=0 | met on the schematic |
+| discharge_peak | at most 1 mA | not a row then | 0.19302 to 0.3898 mA | ff voc=1 | met on the schematic |
+| discharge_gate | at most 5 V | not a row then | 2.2834 to 2.3333 V | tt voc=1 | met on the schematic |
+| discharge_drain_bias | at most 0.4 V | not a row then | 0.027131 to 0.14773 V | ff voc=0 | met on the schematic |
+| discharge_well_bias | at most 0.4 V | not a row then | 3.6798e-05 to 0.00025704 V | ss voc=0 | met on the schematic |
+| discharge_elec_min | at least -0.3 V | not a row then | 0.0015513 to 0.02068 V | ff pulse=2 | met on the schematic |
 
 main_typical is mean - 3 sigma to mean + 3 sigma of 10 mismatch samples at
 tt. Over 100 mismatch samples at tt (`make pulse100`, drawn core,
 doc/runs/pulse100.txt, run before the sequencer was added) the charge spans
-1.987 to 2.015 nC with a sigma of 0.0046 nC (0.23%). Every configuration in
-signoff/ ends in SIGNOFF PASS in the CI run of the column "Every block
-extracted". The macro is still not released, because signoff/pending lists
+1.987 to 2.015 nC with a sigma of 0.0046 nC (0.23%). The seven block
+configurations end in SIGNOFF PASS in the CI run of the column "Every block
+extracted". therapyboost.toml did not pass in that run: the model bench at
+ss passed its 30 minute limit with eight runs sharing the cores, so the
+three model rows have no figure at ss. The bench now has 60 minutes, which
+no CI run has tried yet. The macro is still not released, because signoff/pending lists
 two test misses, the model's 1 mA rail and three design budgets. The
 faults check of therapyboost.toml catches the two circuit faults
 (tests/faults/divider_unit.patch, twice, and sink_body.patch), each
@@ -293,7 +310,11 @@ startup allowed 60 minutes (doc/failures/bench-run-time.rst). With every
 block drawn, the run of commit 81b605d gave SIGNOFF PASS for the seven
 block configurations but spec 27 of 29 in therapyboost.toml in 4214 s of
 its spec check: reg at ff and 0 uA held a single trip and stopped on a
-division (doc/failures/bench-reg-one-trip.rst). CI2_RESULT
+division (doc/failures/bench-reg-one-trip.rst). The run of commit 07fde4d,
+with that fixed, again gave SIGNOFF PASS for the block configurations, and
+in therapyboost.toml every row but the three model rows was met (spec 26 of
+29 in 4580 s): the model bench at ss passed its 30 minute limit. The model
+bench now has 60 minutes, and no CI run of that commit has finished.
 The aim of 30 minutes is not met, because reg at 0 uA and startup keep
 tb_ctrl's kit cells at transistor level and take 40 to 50 minutes each
 with eight runs sharing the cores. The sequencer's registers make
