@@ -97,11 +97,12 @@ ss passed its 30 minute limit with eight runs sharing the cores, so the
 three model rows have no figure at ss. The bench now has 60 minutes, which
 no CI run has tried yet. The macro is still not released, because signoff/pending lists
 two test misses, the model's 1 mA rail and three design budgets. The
-faults check of therapyboost.toml catches the two circuit faults
-(tests/faults/divider_unit.patch, twice, and sink_body.patch), each
-planted in the schematic and the layout, and the counter fault
-(tests/faults/counter_wrap.patch). LVS catches the layout faults of
-tb_pump_core.toml and tb_comp.toml.
+faults check of therapyboost.toml plants the two circuit faults
+(tests/faults/divider_unit.patch, twice, and sink_body.patch), each in
+the schematic and the layout, and the counter fault
+(tests/faults/counter_wrap.patch). Its result in that run had not come when
+this was written. LVS caught the layout
+faults of tb_pump_core.toml and tb_comp.toml in that run.
 
 Start-up from enable forward-biases junctions of the pump for the first few
 clock edges: the flying nodes rise up to 1.05 V above their PMOS n-wells and the n-wells
