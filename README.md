@@ -100,8 +100,10 @@ two test misses, the model's 1 mA rail and three design budgets. The
 faults check of therapyboost.toml plants the two circuit faults
 (tests/faults/divider_unit.patch, twice, and sink_body.patch), each in
 the schematic and the layout, and the counter fault
-(tests/faults/counter_wrap.patch). Its result in that run had not come when
-this was written. LVS caught the layout
+(tests/faults/counter_wrap.patch). In that run it caught divider_unit,
+sink_body and counter_wrap (3 of 4 in 1222 s). divider_unit_model could
+not be judged, because model_trip had no figure at ss without the fault
+either. LVS caught the layout
 faults of tb_pump_core.toml and tb_comp.toml in that run.
 
 Start-up from enable forward-biases junctions of the pump for the first few
