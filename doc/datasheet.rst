@@ -181,7 +181,7 @@ from its layout extraction, tb_ctrl from its gate netlist), model (the
 real-number model with its parameters from block runs) or logic (the RTL,
 its gate netlist and its routed flow). The run is ``make check``
 (``signoff run signoff/therapyboost.toml``) of the CI run of commit
-07fde4d.
+fb1c681.
 
 .. list-table:: Electrical characteristics
    :header-rows: 1
@@ -254,12 +254,12 @@ its gate netlist and its routed flow). The run is ``make check``
      - extracted
    * - model_agreement
      - model against transistors: time from enable to first trip at 100 uA, error magnitude
-     - 0.15307 to 1.5448 % (worst at ss) in the CI run of 81b605d; not measured at ss in the run of 07fde4d, where the model bench passed its 30 minutes
+     - 0.15307 to 1.5448 % (worst at ss)
      - at most 10 %
      - model
    * - model_fail_1ma
      - the model's production test with a 1 mA load shows FAIL (0 = low)
-     - 0 in the CI run of 81b605d; not measured at ss in the run of 07fde4d
+     - 0 (worst at tt)
      - at least 0, at most 0
      - model
    * - logic_bench
@@ -309,7 +309,7 @@ its gate netlist and its routed flow). The run is ``make check``
      - extracted
    * - model_trip
      - rising trip of the real-number model, from the front-end block run
-     - 6.0068 to 6.0083 V (worst at ff) in the CI run of 81b605d; not measured at ss in the run of 07fde4d
+     - 6.0068 to 6.0083 V (worst at ff)
      - at least 5.85, at most 6.15 V
      - model
    * - discharge_time
@@ -416,7 +416,8 @@ note "Pump current limit below the regulated rail"). pass is low either way.
 =================
 
 Each curve is drawn by ``make plots`` (scripts/plot_curves.tcl) from the
-run folders of ``make check`` of the CI run of commit 0bf2bdc, except the 300 Hz train, which
+run folders of ``make check`` of the CI run of commit fb1c681, with every
+analog block from its layout extraction, except the 300 Hz train, which
 ``make train`` draws from the model bench at tt (model/train.gp), and the
 pump current, which ``make clamp`` draws (scripts/plot_clamp.tcl).
 
@@ -435,7 +436,7 @@ pump current, which ``make clamp`` draws (scripts/plot_clamp.tcl).
 
 .. figure:: curve_sink.png
 
-   Sink current against output voltage at each corner (sink, schematic).
+   Sink current against output voltage at each corner (sink, extracted).
 
 .. figure:: curve_model.png
 

@@ -21,5 +21,10 @@ ran while eight of them shared the machine's eight cores.
 3. Fix
 ------
 
-The bench gets 60 minutes, as reg and startup have. No CI run of that
-change has finished yet.
+The bench gets 60 minutes, as reg and startup have. In the CI run of
+commit fb1c681 the model bench took about 14, 26 and 19 minutes at ff, ss
+and tt, read from the times of the first and last files in its run
+folders; reg at 0 uA took 33 to 45 minutes and startup 34 to 40 minutes.
+All three model rows were met and divider_unit_model was caught. The
+model bench at ss thus runs close to the old 30 minutes, and how long it
+takes depends on what shares the cores with it.

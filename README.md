@@ -38,7 +38,7 @@ own rows over the three locked corners, least to greatest, and the corner
 of the worst figure. tt is 1.8 V and 27 C, ss is 1.62 V and 0 C with
 resistors and capacitors high, and ff is 1.98 V and 85 C with resistors and
 capacitors low. The column "Every block extracted" comes from `make check`
-(`signoff run signoff/therapyboost.toml`) in the CI run of commit 07fde4d:
+(`signoff run signoff/therapyboost.toml`) in the CI run of commit fb1c681:
 every analog block is simulated from its layout extraction (capacitance
 only), and tb_ctrl from its gate netlist, with the kit's cells at
 transistor level in reg, startup and the model's block runs and
@@ -66,8 +66,8 @@ not been run since.
 | sink_flatness | at most 2 % | 0.11155 to 0.3106 % | 0.11184 to 0.31205 % | ss | met |
 | bias_startup | at most 5 us | 0.054762 to 0.089034 us | 0.066798 to 0.10961 us | ss | met |
 | test_pass | at least 1, at most 1 | 1 to 1  | 1 | tt | met on the schematic |
-| model_agreement | at most 10 % | 0.055339 to 2.9335 % | not measured (ss timed out); 0.15307 to 1.5448 % in the run of 81b605d | ss | not measured |
-| model_fail_1ma | at least 0, at most 0 | 0 to 0  | not measured (ss timed out); 0 in the run of 81b605d | tt | not measured |
+| model_agreement | at most 10 % | 0.055339 to 2.9335 % | 0.15307 to 1.5448 % | ss | met on the schematic |
+| model_fail_1ma | at least 0, at most 0 | 0 to 0  | 0 | tt | met on the schematic |
 | logic_bench | at least 0, at most 0 | 0 to 0  | 0 | tt | met |
 | flow_violations | at least 0, at most 0 | 0 to 0  | 0 | tt | met |
 | flow_setup_slack | at least 0 ns | 0.5977 to 0.5977 ns | 0.5977 ns | tt | met |
@@ -77,7 +77,7 @@ not been run since.
 | regulation_150ua_max_stretch | at most 6.6 V | 6.0431 to 6.0581 V | 6.0459 to 6.0607 V | ff iload=0.00015 vdd=1.62 | met on the schematic (stretch) |
 | sink_ratio_sigma | at most 0.4 % | 0.26188 to 0.26188 % | 0.23863 % | tt, sigma of 40 samples | met |
 | istim_headroom | at least 0.5 V | 0.91884 to 1.3443 V | 0.91886 to 1.3443 V | ss | met |
-| model_trip | at least 5.85, at most 6.15 V | 6.0062 to 6.007 V | not measured (ss timed out); 6.0068 to 6.0083 V in the run of 81b605d | ff | not measured |
+| model_trip | at least 5.85, at most 6.15 V | 6.0062 to 6.007 V | 6.0068 to 6.0083 V | ff | met on the schematic |
 | discharge_time | at most 100 us | not a row then | 30.364 to 53.464 us | ss voc=1 | met on the schematic |
 | discharge_time_pulse | at most 100 us | not a row then | 30.064 to 47.918 us | ss pulse=1 | met on the schematic |
 | discharge_leakage | at most 10 nA | not a row then | 0.05042 to 3.3868 nA | ff voc=0 | met on the schematic |
@@ -91,20 +91,17 @@ main_typical is mean - 3 sigma to mean + 3 sigma of 10 mismatch samples at
 tt. Over 100 mismatch samples at tt (`make pulse100`, drawn core,
 doc/runs/pulse100.txt, run before the sequencer was added) the charge spans
 1.987 to 2.015 nC with a sigma of 0.0046 nC (0.23%). The seven block
-configurations end in SIGNOFF PASS in the CI run of the column "Every block
-extracted". therapyboost.toml did not pass in that run: the model bench at
-ss passed its 30 minute limit with eight runs sharing the cores, so the
-three model rows have no figure at ss. The bench now has 60 minutes, which
-no CI run has tried yet. The macro is still not released, because signoff/pending lists
-two test misses, the model's 1 mA rail and three design budgets. The
-faults check of therapyboost.toml plants the two circuit faults
-(tests/faults/divider_unit.patch, twice, and sink_body.patch), each in
-the schematic and the layout, and the counter fault
-(tests/faults/counter_wrap.patch). In that run it caught divider_unit,
-sink_body and counter_wrap (3 of 4 in 1222 s). divider_unit_model could
-not be judged, because model_trip had no figure at ss without the fault
-either. LVS caught the layout
-faults of tb_pump_core.toml and tb_comp.toml in that run.
+configurations and therapyboost.toml end in SIGNOFF PASS in the CI run of
+the column "Every block extracted" (spec 29 of 29 in 3830 s). The macro is
+still not released, because signoff/pending lists two test misses, the
+model's 1 mA rail and three design budgets. The faults check of
+therapyboost.toml plants the two circuit faults
+(tests/faults/divider_unit.patch, twice, and sink_body.patch), each in the
+schematic and the layout, and the counter fault
+(tests/faults/counter_wrap.patch). In that run it caught all four
+(divider_unit in the extracted macro, divider_unit_model, sink_body and
+counter_wrap, 4 of 4 in 1108 s). LVS caught the layout faults of
+tb_pump_core.toml and tb_comp.toml in that run.
 
 Start-up from enable forward-biases junctions of the pump for the first few
 clock edges: the flying nodes rise up to 1.05 V above their PMOS n-wells and the n-wells
@@ -306,8 +303,8 @@ project's finger merge, runs `signoff run` on each configuration in
 signoff/, and prints signoff/pending. One bench at one corner runs with
 `make pulse CORNER=ss` (likewise reg, startup, trip, sink, biasstart and discharge).
 `bash .ci/run` on a fresh clone of main with the shared folder beside it,
-an empty HOME and CI=true is the CI run. Before this step it took 2455 s
-on 8 cores with nothing else running (commit 7201b88), and 4756 s at the
+an empty HOME and CI=true is the CI run. Before this step it took 2455 s on
+8 cores with nothing else running (commit 7201b88), and 4756 s at the
 landing of commit 718f74c, with tb_discharge in the macro and reg and
 startup allowed 60 minutes (doc/failures/bench-run-time.rst). With every
 block drawn, the run of commit 81b605d gave SIGNOFF PASS for the seven
@@ -317,19 +314,21 @@ division (doc/failures/bench-reg-one-trip.rst). The run of commit 07fde4d,
 with that fixed, again gave SIGNOFF PASS for the block configurations, and
 in therapyboost.toml every row but the three model rows was met (spec 26 of
 29 in 4580 s): the model bench at ss passed its 30 minute limit. The model
-bench now has 60 minutes, and no CI run of that commit has finished.
-The aim of 30 minutes is not met, because reg at 0 uA and startup keep
-tb_ctrl's kit cells at transistor level and take 40 to 50 minutes each
-with eight runs sharing the cores. The sequencer's registers make
-every whole-macro transient several times slower
-(doc/failures/ctrl-simulation-time.rst), so pulse, the re-enable run and
-the discharge bench include the co-simulated view of tb_ctrl, and reg,
-startup and the model's block runs include its transistor view
-(spice/tb_control_gates.spice). A deck chooses the view by the file it
-includes, because ngspice's .if breaks the kit's models
+bench now has 60 minutes (doc/failures/bench-model-time.rst), and the run
+of commit fb1c681 gave SIGNOFF PASS for all eight configurations: spec 29
+of 29 in 3830 s and faults 4 of 4 in 1108 s in therapyboost.toml, and a CI
+wall time of 5598 s on 8 cores with nothing else running. The aim of 30
+minutes is not met, because reg at 0 uA and startup keep tb_ctrl's kit
+cells at transistor level and took 33 to 45 minutes each in that run,
+with eight runs sharing the cores. The sequencer's registers make every whole-macro
+transient several times slower (doc/failures/ctrl-simulation-time.rst), so
+pulse, the re-enable run and the discharge bench include the co-simulated
+view of tb_ctrl, and reg, startup and the model's block runs include its
+transistor view (spice/tb_control_gates.spice). A deck chooses the view by
+the file it includes, because ngspice's .if breaks the kit's models
 (doc/failures/ctrl-cosim-view.rst). The logic is simulated with
-`method=gear trtol=3` (doc/failures/ctrl-shift-timestep.rst). Longer runs are make targets whose records
-go to doc/runs/:
+`method=gear trtol=3` (doc/failures/ctrl-shift-timestep.rst). Longer runs
+are make targets whose records go to doc/runs/:
 
 | Target          | Run                                                        |
 |-----------------|------------------------------------------------------------|
