@@ -141,10 +141,11 @@ extracted.
 | discharge_well_bias | at most 0.4 V | 0.0002 V | 0.0003 V | 0.0002 V |
 | discharge_elec_min | at least -0.3 V | 0.0047 V | 0.017 V | 0.0014 V |
 
-At the five crossings (runs/crossings.toml, schematic core, same record)
-the slowest discharge is 58.06 us (ff with passives high, from 5 x vdd),
-the largest leg current 0.41 mA, gate stress 2.53 V, drain bias 0.17 V,
-leakage 3.32 nA, and elec stays above 0 V after a full pulse.
+At the five crossings (`make crossings` at commit fb1c681, every drawn
+block extracted, doc/crossings.rst and doc/runs/crossings.txt) the slowest
+discharge is 60.46 us (ff with passives high, from 5 x vdd), the largest
+leg current 0.41 mA, gate stress 2.53 V, drain bias 0.15 V and leakage
+3.39 nA, and elec stays above 0 V.
 
 The stage-1 flying node fly1_b is left near vdd plus a PMOS threshold
 (2.26 to 2.31 V at 110 us), because its switch to pump1 is gated from fly1_a, which
