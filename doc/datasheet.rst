@@ -366,9 +366,9 @@ specification.
    * - Parameter
      - Figure
      - Source, run
-   * - Stage 4 flying MIM, largest voltage in start-up (kit model range 5.0 V)
-     - 4.96 V tt, 4.94 V ss, 4.99 V ff
-     - extracted, startup
+   * - Stage 4 flying MIM, largest voltage in start-up and in regulation (kit model range 5.0 V)
+     - start-up 4.98 V tt, 4.95 V ss, 4.99 V ff; regulation up to 5.003 V (ff, no load)
+     - extracted (every block), startup and reg of the CI run of fb1c681
    * - Sink 1% compliance point (current 1% below its value at 3 V)
      - 0.24 V tt, 0.23 V ss, 0.27 V ff
      - schematic, sink
@@ -395,16 +395,20 @@ specification.
      - 5.91 V, 0 us (the rail never leaves regulation)
      - model, ``make train``
    * - Junction forward bias at the first edges after enable (budget 0.4 V)
-     - drains up to 1.05 V, n-well to deep n-well up to 0.71 V
-     - extracted, startup; open in signoff/pending
+     - drains up to 1.07 V, wells to deep n-well up to 0.86 V
+     - extracted (every block), startup of the CI run of fb1c681; open in
+       signoff/pending
+   * - Stage-1 p-well above its deep n-well at rest, en low (budget 0.4 V)
+     - 0.49 V tt, 0.67 V ss, 0.20 V ff
+     - extracted (every block), initial operating point of the same
+       startup runs; open in signoff/pending
    * - Junction current at start-up, largest flying-node junction and all switch junctions
-     - peak 3.3 mA tt, 1.7 mA ss, 5.4 mA ff; charge 2.1 pC tt, 0.19 pC ss, 11.3 pC ff
-     - extracted, startup (``signoff sim``, before the discharge legs); the
-       p-well to deep n-well current is an estimate from the kit's diode
-       (under 0.4 nA)
+     - peak 5.3 mA tt, 3.3 mA ss, 6.5 mA ff; charge 5.0 pC tt, 0.36 pC ss, 14.1 pC ff
+     - extracted (every block), ``make junctions`` at fb1c681
+       (doc/runs/junctions.txt)
    * - Guard-ring current at start-up, upper bound from the kit's PNP gain
-     - 7.4 mA tt, 2.4 mA ss, 12.1 mA ff
-     - extracted, startup (estimate, before the discharge legs)
+     - 5.0 mA tt, 3.2 mA ss, 9.6 mA ff
+     - extracted (every block), ``make junctions`` at fb1c681 (estimate)
 
 The 1 mA figure differs from the 4.4 V of a linear Voc - 1 mA x Rout pump,
 because the pump's current saturates below 5 V. Each transfer ends where the

@@ -86,23 +86,23 @@ signoff/therapyboost.toml startup --corner CORNER`` (extracted core, 100 uA,
 forward charge of the switch junctions falls before ready rises (the
 start-up charge printed up to that point equals the total).
 
-==============================================  =======  =======  =======
-Figure                                          tt       ss       ff
-==============================================  =======  =======  =======
-Fly node p+ to n-well, peak (mA)                3.33     1.72     5.43
-Fly node p+ to n-well, largest charge (pC)      0.73     0.073    3.14
-Fly node p+ to n-well, all eight (pC)           2.03     0.13     10.6
-p-well to fly node n+, peak (mA)                0.36     0.55     0.41
-p-well to fly node n+, all eight (pC)           0.058    0.056    0.44
-p-well to stage input n+, all eight (pC)        5e-6     1e-6     0.24
-n-well p+ to deep n-well (selectors), peak (uA) 0.011    0.00005  1.07
-Stage output p+ to n-well, peak (uA)            0.015    0.007    0.32
-All switch junctions, charge (pC)               2.09     0.19     11.3
-p-well to deep n-well, estimate, peak (nA)      0.012    0.0001   0.32
-p-well to deep n-well, estimate, charge (pC)    4e-5     5e-7     4e-4
-Guard ring, bound, peak (mA)                    7.39     2.40     12.1
-Guard ring, bound, charge (pC)                  1.93     0.13     9.98
-==============================================  =======  =======  =======
+================================================  =======  =======  =======
+Figure                                            tt       ss       ff
+================================================  =======  =======  =======
+Fly node p+ to n-well, peak (mA)                  3.33     1.72     5.43
+Fly node p+ to n-well, largest charge (pC)        0.73     0.073    3.14
+Fly node p+ to n-well, all eight (pC)             2.03     0.13     10.6
+p-well to fly node n+, peak (mA)                  0.36     0.55     0.41
+p-well to fly node n+, all eight (pC)             0.058    0.056    0.44
+p-well to stage input n+, all eight (pC)          5e-6     1e-6     0.24
+n-well p+ to deep n-well (selectors), peak (uA)   0.011    0.00005  1.07
+Stage output p+ to n-well, peak (uA)              0.015    0.007    0.32
+All switch junctions, charge (pC)                 2.09     0.19     11.3
+p-well to deep n-well, estimate, peak (nA)        0.012    0.0001   0.32
+p-well to deep n-well, estimate, charge (pC)      4e-5     5e-7     4e-4
+Guard ring, bound, peak (mA)                      7.39     2.40     12.1
+Guard ring, bound, charge (pC)                    1.93     0.13     9.98
+================================================  =======  =======  =======
 
 The p-well to deep n-well figures are estimates. That diode is in neither
 netlist, so benches/junctions.ctl applies the kit's
@@ -151,12 +151,51 @@ but not the step of a single edge relative to the well. Neither closes the
 0.4 V budget, and neither was put into tb_clkdrv or tb_ctrl, which would
 need a start-up signal that the core does not have.
 
-7. Status
+7. With the discharge legs and every block extracted
+----------------------------------------------------
+
+``make junctions`` (runs/review.toml startup_junctions, doc/runs/junctions.txt)
+was run at commit fb1c681, with tb_discharge in the macro and every analog
+leaf from its extraction. The startup runs of CI at that commit print the
+same forward bias figures. The table gives the two forward bias prints and
+the figures of section 5, less the stage output junctions (under 0.0001 uA
+at every corner).
+
+================================================  =======  =======  =======
+Figure                                            tt       ss       ff
+================================================  =======  =======  =======
+forward_drain_max_v (V)                           1.06     1.07     0.98
+forward_dnw_max_v (V)                             0.86     0.84     0.83
+Fly node p+ to n-well, peak (mA)                  5.28     3.30     6.54
+Fly node p+ to n-well, largest charge (pC)        2.22     0.16     4.09
+Fly node p+ to n-well, all eight (pC)             4.74     0.27     13.0
+p-well to fly node n+, peak (mA)                  1.72     0.85     0.68
+p-well to fly node n+, all eight (pC)             0.24     0.085    0.92
+p-well to stage input n+, all eight (pC)          6e-6     9e-7     0.20
+n-well p+ to deep n-well (selectors), peak (uA)   2.1      0.27     15.7
+All switch junctions, charge (pC)                 4.98     0.36     14.1
+p-well to deep n-well, estimate, peak (nA)        114      10100    3.5
+p-well to deep n-well, estimate, charge (pC)      0.11     10.1     0.0016
+Guard ring, bound, peak (mA)                      5.01     3.16     9.59
+Guard ring, bound, charge (pC)                    4.61     10.4     12.2
+================================================  =======  =======  =======
+
+The drain figures barely moved. The deep n-well figure grew from 0.71 to
+0.86 V, and the p-well estimate at ss from 5e-7 to 10 pC, because the run
+now starts from a rest state in which the discharge legs hold pump1 at 0 V:
+the stage-1 p-wells then sit 0.49 V (tt), 0.67 V (ss) and 0.20 V (ff) above
+their deep n-well before enable (design failure note "Stage-1 p-well above
+its deep n-well at rest"). Nearly all of the p-well estimate at ss is that
+rest bias, which the estimate turns into an ideal diode current that the
+leakage holding the p-well up could not supply.
+
+8. Status
 ---------
 
 The budget stays open. The three recorded attempts are the wider n-well
 ties (1.089 V, schematic), the wider deep n-well selector (0.297 V at the
 selector, 1.04 V at the drains, extracted) and the soft start (0.648 V best,
-with 20 ns edges, schematic bench phases). The kept design gives 1.04 V
-(tt), 1.05 V (ss) and 0.98 V (ff) at the drains and 0.67, 0.57 and 0.71 V at
-the selectors (startup, extracted).
+with 20 ns edges, schematic bench phases). The kept design gives 1.06 V
+(tt), 1.07 V (ss) and 0.98 V (ff) at the drains and 0.86, 0.84 and 0.83 V
+for the wells to their deep n-well (startup, every block extracted, CI run
+of commit fb1c681).

@@ -94,7 +94,7 @@ doc/runs/pulse100.txt, run before the sequencer was added) the charge spans
 configurations and therapyboost.toml end in SIGNOFF PASS in the CI run of
 the column "Every block extracted" (spec 29 of 29 in 3830 s). The macro is
 still not released, because signoff/pending lists two test misses, the
-model's 1 mA rail and three design budgets. The faults check of
+model's 1 mA rail and four design budgets. The faults check of
 therapyboost.toml plants the two circuit faults
 (tests/faults/divider_unit.patch, twice, and sink_body.patch), each in the
 schematic and the layout, and the counter fault
@@ -103,19 +103,25 @@ schematic and the layout, and the counter fault
 counter_wrap, 4 of 4 in 1108 s). LVS caught the layout faults of
 tb_pump_core.toml and tb_comp.toml in that run.
 
-Start-up from enable forward-biases junctions of the pump for the first few
-clock edges: the flying nodes rise up to 1.05 V above their PMOS n-wells and the n-wells
-up to 0.71 V above their deep n-well (startup, extracted), against a design budget of
-0.4 V. The startup bench with the junction probes, now `make junctions`
-(benches/startup_junctions.sp), prints each junction's peak current and
-charge. Run by `signoff sim` on the extracted core before the discharge
-legs were added, it gave flying-node junction peaks of 1.7 to 5.4 mA and
-0.13 to 10.6 pC in all (ss to ff), and bounded the current that the guard
-ring can collect by 2.4 to 12.1 mA (an estimate from the kit's PNP gain).
-`make junctions` has not been run since the discharge legs. This budget is open in
-signoff/pending (doc/failures/pump-startup-junctions.rst). The stage 4 flying capacitors
-hold up to 4.99 V at ff during start-up (extracted), at the edge of the kit's 5.0 V model
-range for a single MIM, which the specification fixes for them.
+Start-up from enable forward-biases junctions of the pump for the first
+few clock edges: the flying nodes rise up to 1.07 V above their PMOS
+n-wells and the wells up to 0.86 V above their deep n-well (startup in the
+CI run of commit fb1c681, every block extracted), against a design budget
+of 0.4 V. The startup bench with the junction probes, `make junctions`
+(benches/startup_junctions.sp, doc/runs/junctions.txt), prints each
+junction's peak current and charge. At commit fb1c681, every block
+extracted, it gave flying-node junction peaks of 3.3 to 6.5 mA and 0.27 to
+13.0 pC in all (ss to ff), and bounded the current that the guard ring can
+collect by 3.2 to 9.6 mA (an estimate from the kit's PNP gain). This budget
+is open in signoff/pending (doc/failures/pump-startup-junctions.rst). The
+start-up begins from a rest state in which the discharge legs hold pump1 at
+0 V and the stage-1 p-wells sit 0.49 V (tt), 0.67 V (ss) and 0.20 V (ff)
+above their deep n-well, against the same 0.4 V budget
+(doc/failures/rest-pwell-dnw.rst, open in signoff/pending as
+budget-rest-well-bias). The stage 4 flying capacitors
+hold up to 4.99 V at ff during start-up and 5.003 V in regulation at ff with
+no load (startup and reg of the same run), at the edge of the kit's 5.0 V
+model range for a single MIM, which the specification fixes for them.
 
 ### 2.1 Discharge while disabled
 
@@ -336,7 +342,7 @@ are make targets whose records go to doc/runs/:
 | make schematic  | pulse, reg and startup on the schematic core               |
 | make pulse100   | pulse at tt over 100 mismatch samples                      |
 | make views      | pulse at tt with each view of tb_ctrl (doc/runs/views.txt) |
-| make junctions  | startup with every junction's current and charge, every corner (not yet run as a target) |
+| make junctions  | startup with every junction's current and charge, every corner (doc/runs/junctions.txt) |
 | make crossings  | each block's shortest bench at the corner crossings (doc/crossings.rst) |
 | make r1 to r9   | the design-review runs (doc/review_runs.rst); r4 rerun with the discharge legs, the others before the sequencer |
 | make train      | the model's 300 Hz train at tt (doc/runs/train.txt, doc/train.png) |
