@@ -62,8 +62,26 @@ node never below its p-wells. Either of two changes would restore that at
 rest:
 
 - a gated leg that pulls dnw1 up to vdd while en is low;
-- tying the stage-1 p-wells to pump1 while en is low.
+- a keeper that ties the stage-1 p-wells to vss while en is low.
 
-Either changes tb_pump_core or tb_discharge and their drawn layouts, and
-neither was tried in this step. The figure stands in signoff/pending as
-budget-rest-well-bias.
+A leg to vdd would have to stay off while dnw1 stands at up to 2 vdd, so
+its gate would need the deep n-well's own level. The keeper needs no such
+gate. It is an nfet_g5v0d10v5 in the substrate, and its drain junction is
+reverse-biased whenever the p-well is above vss.
+
+The keeper was probed once, in simulation only. Into the same three rest
+state decks (legs in place), a 1 um by 0.5 um nfet_g5v0d10v5 was added from
+each stage-1 p-well to vss inside a copy of the extracted tb_pump_core. Its
+gate was tied to vdd, which stands for the en-low drive. The p-wells then
+sit at 0.0000 V, dnw1 at 0.077 V (tt), 0.023 V (ss) and 0.151 V (ff), and
+the flying nodes at 0.16, 0.05 and 0.21 V. Every stage-1 junction is then
+reverse-biased or within 0.09 V. The probe did not check:
+
+- the start-up from this state, where the keepers turn off at enable;
+- the discharge after en falls;
+- the keepers' leakage while en is high.
+
+Either change needs a new port: the p-wells or the deep n-well are nets
+inside tb_pump_core, and tb_pump_core has no enable. That changes the
+ports of the architecture, so it goes to design review before any design
+work. The figure stands in signoff/pending as budget-rest-well-bias.
