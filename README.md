@@ -292,11 +292,12 @@ charged rail) runs with
 
     make main
 
-and prints the delivered charge. It runs one nominal pulse at tt with the
-pump core extracted and tb_ctrl's gate netlist simulated as logic
+and prints the delivered charge. It runs one nominal pulse at tt with every
+analog block extracted and tb_ctrl's gate netlist simulated as logic
 (spice/tb_control_logic.spice, d_cosim with Icarus and kit buffers at every
-port). On a fresh clone it printed charge_nc=2.0003 in 132 s of wall time,
-the build included, while other simulations shared the machine. `make
+port). On a fresh clone of commit d44b35f it printed charge_nc=1.9999 in
+307 s of wall time, the build of every layout and extraction included,
+while a sign-off run shared the machine. `make
 views` runs the same pulse with tb_ctrl's kit cells at transistor level
 beside it (doc/runs/views.txt, extracted core): 2.000272 against 2.000251 nC,
 with ready at 0.8008 against 0.8022 us. The tests, which CI runs on every landing,
