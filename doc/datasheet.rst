@@ -371,7 +371,8 @@ specification.
      - extracted (every block), startup and reg of the CI run of fb1c681
    * - Sink 1% compliance point (current 1% below its value at 3 V)
      - 0.24 V tt, 0.23 V ss, 0.27 V ff
-     - schematic, sink
+     - extracted, sink curve of the CI run of fb1c681 (the schematic gave
+       the same figures)
    * - Charge of one pulse over 100 mismatch samples at tt
      - 1.987 to 2.015 nC, sigma 0.23%
      - extracted core, ``make pulse100`` (doc/runs/pulse100.txt), run before
