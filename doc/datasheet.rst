@@ -378,17 +378,18 @@ specification.
      - extracted core, ``make pulse100`` (doc/runs/pulse100.txt), run before
        the sequencer was added
    * - Rising trip over 20 mismatch samples, ss, 1.62 V, 0 and 85 C
-     - 5.991 to 6.015 V
-     - schematic, trip
+     - 5.994 to 6.024 V
+     - extracted, trip (trip_mismatch row of the CI run of fb1c681)
    * - Production test count at 100 uA
-     - 66 tt, 106 ss, 46 ff, pass high
-     - extracted, startup
+     - 70 tt, 112 ss, 49 ff, pass high
+     - extracted (every block), startup of the ``--release`` run at fb1c681
    * - 1 mA load, model
-     - pass low, rail settles at 0.13 V tt, 0.09 V ss, 0.21 V ff
-     - model, model bench
+     - pass low, rail settles at 0.13 V tt, 0.08 V ss, 0.20 V ff
+     - model, model bench of the ``--release`` run at fb1c681
    * - Pump current with the rail held at 3 V
-     - 0.70 mA tt, 0.52 mA ss, 0.87 mA ff
-     - extracted core, model bench block run
+     - 0.69 mA tt, 0.50 mA ss, 0.86 mA ff
+     - extracted (every block), model bench block run of the ``--release``
+       run at fb1c681
    * - Pump current into a clamp from 3.0 to 5.0 V
      - 0.706 to 0.691 mA tt, 0.521 to 0.508 mA ss, 0.880 to 0.854 mA ff
      - extracted core, ``make clamp`` (doc/runs/clamp.txt)
