@@ -171,13 +171,14 @@ The real-number model (model/therapyboost_model.sv) holds the pump as Voc
 and Rout with its current limit and the charge of its own stages, the rail
 and divider, the comparator's trips and delay, the sink into the electrode
 model, and the RTL of tb_ctrl gating the pump. The bench `model` takes each
-parameter from block runs at its own corner (pump core extracted, front end
-schematic) and compares the time from enable to the first trip at 100 uA
-with a transistor start-up made in the same command. The model's first trip is within 2.9% of the
-transistors at every corner, its rising trip is 6.006 to 6.007 V, and its
-production test at 1 mA ends with pass low. Its rail at 1 mA falls to 0.09
-to 0.21 V, not to the 4.4 V that a linear Voc - 1 mA x Rout gives, because
-the pump's current saturates at 0.52 to 0.87 mA below 5 V (listed in
+parameter from block runs at its own corner (every analog block extracted)
+and compares the time from enable to the first trip at 100 uA with a
+transistor start-up made in the same command. In the CI and `--release`
+runs of commit fb1c681 the model's first trip is within 1.6% of the transistors at every
+corner, its rising trip is 6.007 to 6.008 V, and its production test at
+1 mA ends with pass low. Its rail at 1 mA falls to 0.08 to 0.20 V, not to
+the 4.4 V that a linear Voc - 1 mA x Rout gives, because the pump's current
+saturates at 0.50 to 0.86 mA below 5 V (listed in
 signoff/pending). Over a 300 Hz train of 20 us, 100 uA pulses the rail's
 lowest point is 5.91 V at tt and it never leaves regulation (`make
 train`, doc/runs/train.txt).
