@@ -354,26 +354,42 @@ are make targets whose records go to doc/runs/:
 
 ## 6. Release view
 
-Both configurations were run with `--release` at commit c510d2d, one
-after the other, with nothing else running on the machine's 8 cores:
+Every configuration was run with `--release` at commit fb1c681 (the design
+of the current main; later commits change records only), one after the
+other, in the build folder of that commit's CI run, with nothing else
+running on the machine's 8 cores for most of it (`make main` ran beside it
+for 5 minutes):
 
 | Configuration | Verdict | Checks passed | Not applicable |
 |---|---|---|---|
-| signoff/therapyboost.toml | SIGNOFF PASS | lock 2/2, spec 21/21 (1699 s), faults 4/4 (449 s) | logic, liberty, arcs, reference (no Liberty view: the [[spec]] rows judge the netlists and the model), rebuilt (none listed), goals (none bounded) |
-| signoff/tb_pump_core.toml | SIGNOFF PASS | lock 1/1, pex, lvs, drc, spec 2/2, faults 1/1 (143 s in all) | lef (no LEF handed over), rebuilt, goals |
+| signoff/therapyboost.toml | SIGNOFF PASS | lock 2/2, spec 29/29 (3133 s), faults 4/4 (1123 s) | logic, liberty, arcs, reference (no Liberty view: the [[spec]] rows judge the netlists and the model), rebuilt (none listed), goals (none bounded) |
+| signoff/tb_pump_core.toml | SIGNOFF PASS | lock, pex, lvs, drc, spec 2/2, faults 1/1 (292 s in all) | lef (no LEF handed over), rebuilt, goals |
+| signoff/tb_comp.toml | SIGNOFF PASS | lock, pex, lvs, drc, spec 2/2, faults 1/1 (13 s) | lef, rebuilt, goals |
+| signoff/tb_railcap.toml | SIGNOFF PASS | lock, pex, lvs, drc, spec 2/2 (131 s) | lef, rebuilt, goals, faults (none listed) |
+| signoff/tb_divider.toml | SIGNOFF PASS | lock, pex, lvs, drc, spec 2/2 (16 s) | lef, rebuilt, goals, faults |
+| signoff/tb_sink.toml | SIGNOFF PASS | lock, pex, lvs, drc, spec 2/2 (15 s) | lef, rebuilt, goals, faults |
+| signoff/tb_bias.toml | SIGNOFF PASS | lock, pex, lvs, drc, spec 2/2 (6 s) | lef, rebuilt, goals, faults |
+| signoff/tb_discharge.toml | SIGNOFF PASS | lock, pex, lvs, drc, spec 2/2 (5 s) | lef, rebuilt, goals, faults |
 
 The release bars therefore refuse nothing that the configurations hold.
 They do not judge what the configurations leave out, and signoff's own
-notes named it at that commit: tb_divider, tb_bias, tb_comp, tb_sink and
-tb_ctrl were simulated from their SPICE netlists with no layout, DRC, LVS
-and extraction covered tb_pump_core alone, antenna rules are not run, and
-tb_pump_core's own configuration simulates no mismatch. Every analog leaf
-has been drawn since (section 4), and the release run has not been
-repeated. A release of the
-macro still needs the items of signoff/pending: the two listed logic
-misses, the model's 1 mA rail and the three design budgets (pump settling
-at ss, start-up junction bias and the macro's area). No row of the specification is missed, so none stands as out of
-reach.
+notes name it:
+
+- tb_ctrl and the kit's buffers at its co-simulation ports are simulated
+  from their SPICE netlists, with no layout extracted.
+- Wire resistance is not extracted (parasitics "c").
+- Antenna rules are not run, and density rules only where a cell asks
+  for them.
+- The block configurations simulate no mismatch; the macro's mismatch rows
+  (main_typical, trip_mismatch, sink_ratio_sigma) do.
+- The top cell, with the logic and the straps between blocks, is not
+  drawn, so the cw_* loads of the top netlist still stand for its wiring.
+
+A release of the macro still needs the items of signoff/pending: the two
+listed logic misses, the model's 1 mA rail and the four design budgets
+(pump settling at ss, start-up junction bias, the macro's area and the
+stage-1 p-well bias at rest). No row of the specification is missed, so
+none stands as out of reach.
 
 ## 7. Tools
 
