@@ -358,7 +358,7 @@ Every configuration was run with `--release` at commit fb1c681 (the design
 of the current main; later commits change records only), one after the
 other, in the build folder of that commit's CI run, with nothing else
 running on the machine's 8 cores for most of it (`make main` ran beside it
-for 5 minutes):
+for 5 minutes, and a few one-off operating-point runs of under a minute):
 
 | Configuration | Verdict | Checks passed | Not applicable |
 |---|---|---|---|
