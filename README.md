@@ -178,7 +178,7 @@ runs of commit fb1c681 the model's first trip is within 1.6% of the transistors 
 corner, its rising trip is 6.007 to 6.008 V, and its production test at
 1 mA ends with pass low. Its rail at 1 mA falls to 0.08 to 0.20 V, not to
 the 4.4 V that a linear Voc - 1 mA x Rout gives, because the pump's current
-saturates at 0.50 to 0.86 mA below 5 V (listed in
+saturates below 5 V, at 0.50 to 0.86 mA with the rail held at 3 V (listed in
 signoff/pending). Over a 300 Hz train of 20 us, 100 uA pulses the rail's
 lowest point is 5.91 V at tt and it never leaves regulation (`make
 train`, doc/runs/train.txt).
