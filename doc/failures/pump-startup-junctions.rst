@@ -181,13 +181,14 @@ Guard ring, bound, charge (pC)                    4.61     10.4     12.2
 ================================================  =======  =======  =======
 
 The drain figures barely moved. The deep n-well figure grew from 0.71 to
-0.86 V, and the p-well estimate at ss from 5e-7 to 10 pC, because the run
-now starts from a rest state in which the discharge legs hold pump1 at 0 V:
-the stage-1 p-wells then sit 0.49 V (tt), 0.67 V (ss) and 0.20 V (ff) above
+0.86 V, and the p-well estimate at ss from 5e-7 to 10 pC. The run now
+starts from a rest state in which the discharge legs hold pump1 at 0 V,
+and the stage-1 p-wells sit 0.49 V (tt), 0.67 V (ss) and 0.20 V (ff) above
 their deep n-well before enable (design failure note "Stage-1 p-well above
-its deep n-well at rest"). Nearly all of the p-well estimate at ss is that
-rest bias, which the estimate turns into an ideal diode current that the
-leakage holding the p-well up could not supply.
+its deep n-well at rest"). The prints give only the largest figures, so how
+much of the growth comes from that rest state and how much from the other
+blocks' extractions was not separated. The estimate applies an ideal diode
+to the simulated voltage, with nothing to limit its current.
 
 8. Status
 ---------
