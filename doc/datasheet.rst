@@ -63,7 +63,9 @@ order of the table below.
    * - en
      - input
      - 1.8 V logic
-     - high runs bias, comparator and pump, low resets the logic
+     - high runs bias, comparator and pump, low resets the logic. The
+       logic has no power-on reset, so en must be held low while vdd
+       rises.
    * - clk
      - input
      - 1.8 V logic
@@ -164,8 +166,11 @@ the rail was charged before the test, so the test ends there with pass
 low. After done the count is shifted out on sout, MSB first, one bit on
 each rising clock edge, and the tester samples it on falling edges. sout
 holds the LSB afterwards. en must have been low for at least 100 us (the
-discharge time) before a test. A healthy part reads 30 to 130 at 100 uA. The count is the number
-of rising clock edges from en to the edge that raises done, less four.
+discharge time) before a test. This holds at power-up too. With en rising
+together with vdd, the count, done and pass start undefined, and pass can
+read high on a part whose bias never started. A healthy part reads 30 to
+130 at 100 uA. The count is the number of rising clock edges from en to the
+edge that raises done, less four.
 test is captured once at enable, so a change of test while en is high
 waits for the next enable.
 

@@ -31,6 +31,12 @@ the pump's stages and the rail in 35 to 51 us at the locked corners and in
 58 us at the slowest crossing (discharge bench, doc/runs/discharge.txt,
 extracted core at the corners, schematic core at the crossings).
 
+The 100 us rule holds at power-up too. With en rising together with vdd,
+the count, done and pass start undefined, and pass can read high on a part
+whose bias never started. The logic has no power-on reset: its registers
+are cleared only while en is low with vdd up, so en must be held low while
+vdd rises.
+
 The MSB is on sout from the first rising clock edge after done, and each
 further rising edge shifts out the next bit. sout is low before done and
 holds the LSB after it.
